@@ -1,5 +1,4 @@
 comparator trip point, decision time and supply current
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies, the comparator on its own source for its current
 vdd vdd 0 {vdd}
@@ -73,6 +72,9 @@ xcnn vhold 0 cap_cmim w=3.65u l=3.65u
 xdut vdd_comp 0 vhold vref clk out comparator
 xbout dec out vddd 0 sg13g2_buf_1
 xlogic logic_in dec vddd 0 sg13g2_inv_1
+
+* SR latch starts with its output low, off its metastable point
+.ic v(xdut.state)=0
 
 .control
 set num_threads=1

@@ -1,5 +1,4 @@
 trim DAC transfer over all 64 codes
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}

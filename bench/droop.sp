@@ -1,5 +1,4 @@
 sampler droop: held value over 2 us while VINT swings over its range, held at 0.30 V and at 0.80 V
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies
 vdd vdd 0 {vdd}
@@ -28,8 +27,9 @@ xbover over_buf over vddd 0 sg13g2_buf_1
 xcnn vhold 0 cap_cmim w=3.6u l=3.6u
 
 * The held nodes float at DC and the operating point with the comparator on them fails to
-* converge at slow, so both start from their held values.
-.ic v(vhold)=0.8 v(vref)=0.8
+* converge at slow, so both start from their held values. The comparator's SR latch starts
+* with its output low, off its metastable point.
+.ic v(vhold)=0.8 v(vref)=0.8 v(xcmp.state)=0
 
 .control
 set num_threads=1

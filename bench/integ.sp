@@ -1,5 +1,4 @@
 cedmaccolumn integrator: full-scale, dark and over-trimmed frames
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * Six frames of 13 cycles at 10 MHz: dark, dark, full scale, dark, over-trimmed, dark.
 * Frame k starts at k*1.3 us with cycle 0, and its window runs from 0.2 us to 1.2 us.
@@ -92,6 +91,9 @@ cw_col col 0 50f
 xsampler vdd 0 vint vtop track hold vref sampler
 xcomparator vdd 0 hold vref low over comparator
 cload_hold hold 0 20f
+
+* comparator's SR latch starts with its output low, off its metastable point
+.ic v(xcomparator.state)=0
 
 .control
 set num_threads=1

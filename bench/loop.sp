@@ -1,5 +1,4 @@
 cedmaccolumn integrator: loop gain in the reset and integrate phases
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies
 vdd vdd 0 {vdd}

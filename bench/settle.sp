@@ -1,5 +1,4 @@
 sampler settling: integrator and sampler, a full-scale step at the start of track, falling then rising
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * Three frames of 13 cycles at 10 MHz: dark, full scale, dark. VHOLD steps from 0.80 to
 * 0.30 V at the track of frame 1 and back at the track of frame 2.
@@ -76,8 +75,9 @@ xbuf_over over_buf over vddd 0 sg13g2_buf_1
 xcnn vhold 0 cap_cmim w=3.6u l=3.6u
 
 * The held nodes float at DC and the operating point with the comparator on them fails to
-* converge at slow, so both start from their held values.
-.ic v(vhold)=0.8 v(vref)=0.8
+* converge at slow, so both start from their held values. The comparator's SR latch starts
+* with its output low, off its metastable point.
+.ic v(vhold)=0.8 v(vref)=0.8 v(xcmp.state)=0
 
 .control
 set num_threads=1

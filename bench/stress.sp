@@ -1,5 +1,4 @@
 sampler stress: terminal voltages of every device over track and hold at both input extremes
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies, the comparator and the TRACK buffer on their own sources so that the sampler's
 * current can be read alone
@@ -34,8 +33,9 @@ xbover over_buf over vddd 0 sg13g2_buf_1
 xcnn vhold 0 cap_cmim w=3.6u l=3.6u
 
 * The held nodes float at DC and the operating point with the comparator on them fails to
-* converge at slow, so both start from their held values.
-.ic v(vhold)=0.3 v(vref)=0.8
+* converge at slow, so both start from their held values. The comparator's SR latch starts
+* with its output low, off its metastable point.
+.ic v(vhold)=0.3 v(vref)=0.8 v(xcmp.state)=0
 
 .control
 set num_threads=1

@@ -54,11 +54,6 @@ xbn2 state_n state VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps
 xbp1 state_n_stack set VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbp2 state_n state state_n_stack VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Start the SR latch with OUT low. Without this the operating point sits on
-* the latch's metastable point and draws crowbar current until the first clock.
-* A .nodeset does not hold it there, so this is an initial condition.
-.ic v(state)=0
-
 * output inverter
 * 1u/2u: drives one stdcell input and the wire to the logic
 xoutn OUT state_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
