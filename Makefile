@@ -4,16 +4,23 @@ SIGNOFF ?= signoff
 CONFIG := signoff/cedmaccolumn.toml
 SEEDS ?= 40
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+KLAYOUT ?= klayout
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 RTL := rtl/trim_sar.sv rtl/trim_sar_cosim.sv
 COSIM := build/rtl/trim_sar_cosim.vvp
 WEIGHT := build/models/weight.osdi
 
-.PHONY: all build typ cal mc test unit signoff plots gds pex model clean
+# drawn blocks, each with layout/NAME.py and signoff/NAME.toml
+DRAWN := sampler
+GDS := $(DRAWN:%=build/gds/%.gds)
+
+.PHONY: all build typ cal mc test unit signoff plots layout-plots gds pex model clean
 
 all: build
 
-build: $(COSIM) $(WEIGHT)
+build: $(COSIM) $(WEIGHT) $(GDS)
 
 $(COSIM): $(RTL)
 	@mkdir -p $(dir $@)
@@ -22,6 +29,17 @@ $(COSIM): $(RTL)
 $(WEIGHT): bench/models/weight.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
+
+# layouts from their KLayout scripts and the kit's PCells
+gds: $(GDS)
+
+build/gds/%.gds: layout/%.py layout/drawing.py
+	@mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -rd output=$@ -r $<
+
+# Magic's extraction and match, into build/extracted/NAME.spice
+pex: $(GDS)
+	@set -e; for block in $(DRAWN); do $(SIGNOFF) extract signoff/$$block.toml $$block; done
 
 # whole column at 1.2 V and 27 C on the four patterns
 typ: build
@@ -51,8 +69,14 @@ plots:
 		build/signoff/cedmaccolumn.sim.column/spice doc/plots/column_tt_pattern1.png \
 		--title "column bench, pattern 1, tt, schematic (tools/plot_column.py)"
 
-# layout, extraction and the real-number model are not built yet (signoff/pending)
-gds pex model:
+# pictures of the drawn blocks
+layout-plots: $(GDS)
+	@set -e; for block in $(DRAWN); do \
+		KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -rd gds=build/gds/$$block.gds \
+			-rd png=doc/plots/$${block}_layout.png -r tools/layout_png.py; done
+
+# the real-number model is not built yet (signoff/pending)
+model:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
 
 clean:
