@@ -17,16 +17,12 @@ xbleed vdl vdl VSS VSS sg13_lv_nmos w=0.15u l=30u ng=1 as=0.051p ad=0.051p ps=0.
 xrin TRACK trk VSS rppd w=0.5u l=24u b=0
 * 0.15u/10u: about 2 uA while TRACK is high
 xtrkload trk trk VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* wire estimate
-cw_trk trk VSS 1f
 
 * hold phase
 * 0.3u NMOS, 2u PMOS: hold rises fast so the discharge starts at once, and falls slowly so
 * the discharge device gives its channel charge to VSS rather than to the switch gate
 xholdn hold trk VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xholdp hold trk vdl vdl sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* wire estimate
-cw_hold hold VSS 2f
 
 * delayed phases
 * The bottom plates go to VSS about 0.4 ns after the discharge starts, once the input
@@ -34,13 +30,9 @@ cw_hold hold VSS 2f
 * 20 kOhm with 14 fF
 xrhd hold hold_late VSS rppd w=0.5u l=20u b=1
 xchd hold_late VSS cap_cmim w=3u l=3u
-* wire estimate
-cw_hold_late hold_late VSS 2f
 * 40 kOhm with 14 fF
 xrtd trk track_late VSS rppd w=0.5u l=20u b=3
 xctd track_late VSS cap_cmim w=3u l=3u
-* wire estimate
-cw_track_late track_late VSS 2f
 
 * signal switch, VINT onto VHOLD
 * 2u/0.13u: about 3 kOhm at slow with 0.8 V in, pedestal 4 to 7 mV
@@ -75,8 +67,6 @@ xclamp_h VDD VDD top_h top_h sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102
 xcb_h top_h bottom_h cap_cmim w=6u l=6u
 * 0.39 pF hold capacitor
 xch_h VHOLD VSS cap_cmim w=16u l=16u
-* wire estimate
-cw_gate_h gate_h VSS 1f
 
 * reference switch, VTOP onto VREF
 * Same devices as the signal switch, so that pedestal and kickback match.
@@ -94,6 +84,4 @@ xclamp_r VDD VDD top_r top_r sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102
 xcb_r top_r bottom_r cap_cmim w=6u l=6u
 * 0.41 pF: 20 fF more than CH, a copy of the next layer's input that only VHOLD carries
 xch_r VREF VSS cap_cmim w=16.4u l=16.4u
-* wire estimate
-cw_gate_r gate_r VSS 1f
 .ends sampler
