@@ -105,7 +105,7 @@ again here with ``--schematic`` (0.60 mV).
      - Schematic
    * - droop, fast (at most 3 mV)
      - ``signoff sim signoff/cedmaccolumn.toml droop --corner fast``
-     - 1.08 mV
+     - 1.02 mV
      - 0.60 mV
    * - settle, slow (at most 40 ns)
      - ``signoff sim signoff/cedmaccolumn.toml settle --corner slow``
@@ -121,8 +121,8 @@ again here with ``--schematic`` (0.60 mV).
      - 48.2 deg
 
 The same droop deck in the sampler's own configuration
-(``signoff sim signoff/sampler.toml droop --corner fast``) gives the same 1.08 mV. Droop
-still misses the 1 mV stretch row by 0.08 mV. Settling is 3.4 ns slower and the largest
+(``signoff sim signoff/sampler.toml droop --corner fast``) gives the same 1.02 mV. Droop
+still misses the 1 mV stretch row by 0.02 mV. Settling is 3.4 ns slower and the largest
 terminal voltage 18 mV higher than on the schematic. The likely cause is the wiring on the
 boost nodes, several times the 1 fF that the schematic estimated for gate_h, but no run
 was made to separate it.
@@ -130,7 +130,7 @@ was made to separate it.
 Wiring capacitance
 ------------------
 
-signoff reports 137.7 fF of wiring capacitance in the whole block (figure
+signoff reports 138.0 fF of wiring capacitance in the whole block (figure
 sampler.wiring_fF). Summed over every coupling that Magic gives each net, the nodes that
 matter are:
 
@@ -147,7 +147,7 @@ matter are:
      - 4.9, 5.0
      -
    * - bottom_h, bottom_r
-     - 8.7, 8.9
+     - 8.8, 9.0
      -
    * - VHOLD, VREF
      - 5.3, 6.0
@@ -163,7 +163,7 @@ matter are:
      - 2, 2
 
 Of the 5.8 fF on gate_h, 1.8 fF goes to bottom_h and 1.0 fF to top_h, which move with the
-gate while it is boosted, and 1.7 fF goes to VSS. Between VINT and VHOLD there is 0.29 fF,
+gate while it is boosted, and 1.7 fF goes to VSS. Between VINT and VHOLD there is 0.25 fF,
 most of it in the switch's own contact strips.
 
 Planted fault

@@ -18,7 +18,8 @@ switch's drain (VINT) and source (VHOLD) climbed side by side, 0.31 um apart, fo
 Fix
 ---
 VINT moved to its own track below the row, and every source and drain now lands at the
-end of its contact strip that faces its track. The two stubs of the switch leave in
-opposite directions, and what is left between VINT and VHOLD is mostly the device's own
-contact strips. Magic now gives 0.29 fF, and droop at fast is 1.08 mV. The 1 mV stretch
-row is still missed by 0.08 mV.
+end of its contact strip that faces its track, so the two stubs of the switch leave in
+opposite directions. The input device (xin) was turned round, so that its VINT strip no
+longer faces the switch's source. What is left between VINT and VHOLD is mostly the
+switch's own contact strips. Magic now gives 0.25 fF, and droop at fast is 1.02 mV. The
+1 mV stretch row is still missed by 0.02 mV.
