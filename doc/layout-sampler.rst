@@ -37,8 +37,9 @@ axis. The top plate of CH leaves the capacitor on TopMetal1 and drops through a 
 straight onto the switch's source.
 
 VINT has its track below the device row although it belongs to one half. The first layout
-routed it above, next to the hold node, and extraction doubled the droop (see the failure
-note on VINT wiring beside the hold node).
+routed it above, next to the hold node, and the droop of the extracted sampler came out at
+2.84 mV against 0.60 mV on the schematic (see the failure note on VINT wiring beside the
+hold node).
 
 Matching
 --------
@@ -74,7 +75,7 @@ Every port is labelled on metal in the top cell.
      - left end of the TRACK resistor (xrin)
    * - VDD
      - Metal2
-     - top track of the lower channel, reaching the left edge
+     - its track in the lower channel, reaching the left edge
    * - VSS
      - Metal2
      - bottom track of the lower channel, reaching the right edge
@@ -88,8 +89,8 @@ redraws the picture above with ``tools/layout_png.py``.
 
 ``signoff run signoff/sampler.toml`` finds no DRC violation in the kit's KLayout deck
 (signoff runs no antenna rules, and density rules only on finished tiles) and an LVS
-match of 37 devices and 7 ports. It ends in SIGNOFF OPEN, because the droop row is judged with the comparator as a
-schematic, which has no layout yet.
+match of 37 devices and 7 ports. It ends in SIGNOFF OPEN, because the droop row is judged
+with the comparator as a schematic, which has no layout yet.
 
 The figures below were each made by one ``signoff sim`` run on the extracted sampler. The
 other blocks in those benches (integrator, comparator, pixels, trim DAC) are schematics.
@@ -163,8 +164,9 @@ matter are:
      - 2, 2
 
 Of the 5.8 fF on gate_h, 1.8 fF goes to bottom_h and 1.0 fF to top_h, which move with the
-gate while it is boosted, and 1.7 fF goes to VSS. Between VINT and VHOLD there is 0.25 fF,
-most of it in the switch's own contact strips.
+gate while it is boosted, and 1.7 fF goes to VSS. Between VINT and VHOLD there is 0.25 fF.
+No wire of VINT runs near the hold node any more, so we take most of it to be in the
+switch's own contact strips.
 
 Planted fault
 -------------
