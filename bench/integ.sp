@@ -107,12 +107,14 @@ if length(time) < 7801
   let ok = 0
 end
 
-* each frame's output 2 ns after TRACK falls, read against VTOP
+* Each frame's output 15 ns after its window closes, read against VTOP. COL carries the
+* OTA's input error, about 20 mV at full scale, while current flows and returns when it stops,
+* and VINT follows it, so a read within 10 ns of the window's end lands on that step.
 let out = v(vtop) - v(vint)
 let outs = vector(6)
 let k = 0
 while k < 6
-  let outs[k] = out[1300*k + 1202]
+  let outs[k] = out[1300*k + 1215]
   let k = k + 1
 end
 

@@ -1,11 +1,12 @@
-cedmaccolumn integrator: loop gain in the reset and integrate phases
+cedmaccolumn integrator: loop gain in the reset and integrate phases, small-step response and cascode booster
 
 * supplies
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 
 * references through their source resistance
-vvcol vcol_src 0 0.35
+* VCOL steps by 2 mV at 20 ns for the small-step response; the AC cases see 0.35 V
+vvcol vcol_src 0 dc 0.35 pwl(0 0.35 20n 0.35 20.1n 0.352)
 rvcol vcol_src vcol 1k
 vvcolp vcolp_src 0 0.35
 rvcolp vcolp_src vcolp 1k
@@ -58,9 +59,18 @@ lshift shift_mid col 1e9
 icol_inj 0 col dc 0 ac 0
 ivint_inj 0 vint dc 0 ac 0
 
+* The cascode booster drives the right cascode's gate so that its source, fold_right, follows
+* fold_ref. A current into fold_ref moves the booster's reference alone, and the booster's loop
+* gain follows from the closed-loop transfer h = v(fold_right)/v(fold_ref) as h/(1 - h).
+iref_inj 0 xdut.fold_ref dc 0 ac 0
+
+* With VINT held near the top of its swing at 1.08 V, Newton needs more than the default
+* 100 iterations before gmin stepping takes over, and the stepping fails.
+.option itl1=400
+
 .control
 set num_threads=1
-save v(col) v(vint) v(vddd)
+save v(col) v(vint) v(vddd) v(xdut.fold_ref) v(xdut.fold_right)
 op
 let high = v(vddd)
 set op_plot = $curplot
@@ -70,43 +80,57 @@ let logic_high = {$op_plot}.high
 let ok = 1
 let pm_reset = 1e9
 let pm_int = 1e9
+let pm_boost = 1e9
 let ugf_reset = 1e9
 let ugf_int = 1e9
+let ugf_boost = 1e9
 let a0 = 1e9
+let worst_level = 0
 let levels = vector(4)
 let levels[0] = 0.30
 let levels[1] = 0.55
 let levels[2] = 0.80
 let levels[3] = 0.85
 
-* case 0 is the reset phase (cycle 1), cases 1 to 4 integrate with VINT at four levels.
-* The sweep has 40 points a decade from 100 Hz, so point 40 is the 1 kHz gain.
+* Case 0 is the reset phase (cycle 1), cases 1 to 4 integrate with VINT at four levels and
+* cases 5 to 8 take the booster's loop at the same levels. The sweep has 40 points a decade
+* from 100 Hz, so point 40 is the 1 kHz gain.
 let case = 0
-while case < 5
+while case < 9
+  alter icol_inj acmag = 0
+  alter ivint_inj acmag = 0
+  alter iref_inj acmag = 0
   if case = 0
     alter vrst dc = $&logic_high
     alter vflip dc = 0
     alter vshift dc = 0
   else
+    let level = levels[(case - 1) % 4]
     alter vrst dc = 0
     alter vflip dc = $&logic_high
-    let shift = levels[case - 1] - 0.35
+    let shift = level - 0.35
     alter vshift dc = $&shift
   end
 
-  alter icol_inj acmag = 1
-  alter ivint_inj acmag = 0
-  ac dec 40 100 3g
-  let z_col = v(col)
-  let w_col = v(vint)
-  set first = $curplot
-  alter icol_inj acmag = 0
-  alter ivint_inj acmag = 1
-  ac dec 40 100 3g
-  let z_vint = v(vint)
-  let w_vint = v(col)
-  let ratio = (w_vint - {$first}.w_col)*w_vint/({$first}.z_col*z_vint - {$first}.w_col*w_vint)
-  let loop_gain = ratio/(1 - ratio)
+  if case < 5
+    alter icol_inj acmag = 1
+    ac dec 40 100 3g
+    let z_col = v(col)
+    let w_col = v(vint)
+    set first = $curplot
+    alter icol_inj acmag = 0
+    alter ivint_inj acmag = 1
+    ac dec 40 100 3g
+    let z_vint = v(vint)
+    let w_vint = v(col)
+    let ratio = (w_vint - {$first}.w_col)*w_vint/({$first}.z_col*z_vint - {$first}.w_col*w_vint)
+    let loop_gain = ratio/(1 - ratio)
+  else
+    alter iref_inj acmag = 1
+    ac dec 40 100 3g
+    let follow = v(xdut.fold_right)/v(xdut.fold_ref)
+    let loop_gain = follow/(1 - follow)
+  end
   let loop_db = db(loop_gain)
   let loop_deg = 180/pi*cph(loop_gain)
   let ugf = 0
@@ -136,18 +160,57 @@ while case < 5
   if case = 0
     let pm_reset = pm
     let ugf_reset = ugf
-  else
+  end
+  if case > 0 & case < 5
     if pm < pm_int
       let pm_int = pm
+      let worst_level = levels[case - 1]
     end
     if ugf < ugf_int
       let ugf_int = ugf
     end
+    if low < a0
+      let a0 = low
+    end
   end
-  if low < a0
-    let a0 = low
+  if case > 4
+    if pm < pm_boost
+      let pm_boost = pm
+    end
+    if ugf < ugf_boost
+      let ugf_boost = ugf
+    end
+  end
+  if case = 0
+    if low < a0
+      let a0 = low
+    end
   end
   let case = case + 1
+end
+
+* Small-step response at the level of the worst phase margin: VCOL steps by 2 mV, so VINT
+* steps by 2 mV times 1/beta. The overshoot is taken against VINT 100 ns after the step.
+alter icol_inj acmag = 0
+alter ivint_inj acmag = 0
+alter iref_inj acmag = 0
+alter vrst dc = 0
+alter vflip dc = $&logic_high
+let shift = worst_level - 0.35
+alter vshift dc = $&shift
+tran 0.02n 130n 0 0.02n
+let before = -1
+let after = -1
+let peak = -1
+meas tran before find v(vint) at=19n > /dev/null
+meas tran after find v(vint) at=120n > /dev/null
+meas tran peak max v(vint) from=20n to=120n > /dev/null
+set step_plot = $curplot
+setplot const
+let step_rise = {$step_plot}.after - {$step_plot}.before
+let step_over = {$step_plot}.peak - {$step_plot}.after
+if step_rise < 1m
+  let ok = 0
 end
 
 if ok = 1
@@ -157,12 +220,20 @@ if ok = 1
   end
   let ugf_reset_mhz = ugf_reset/1e6
   let ugf_int_mhz = ugf_int/1e6
+  let ugf_boost_mhz = ugf_boost/1e6
+  let overshoot = 100*step_over/step_rise
+  let step_mv = 1000*step_rise
   echo "pm_reset_deg = $&pm_reset"
   echo "pm_int_deg = $&pm_int"
   echo "pm_min_deg = $&pm_min"
   echo "ugf_reset_mhz = $&ugf_reset_mhz"
   echo "ugf_int_mhz = $&ugf_int_mhz"
   echo "a0_db = $&a0"
+  echo "step_level_v = $&worst_level"
+  echo "step_mv = $&step_mv"
+  echo "step_overshoot_pct = $&overshoot"
+  echo "pm_booster_deg = $&pm_boost"
+  echo "ugf_booster_mhz = $&ugf_boost_mhz"
 end
 .endc
 .end

@@ -55,7 +55,7 @@ xbp1 state_n_stack set VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p 
 xbp2 state_n state state_n_stack VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output inverter
-* 1u/2u: drives one stdcell input and the wire to the logic
+* 1u NMOS, 2u PMOS: drives one stdcell input and the wire to the logic
 xoutn OUT state_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xoutp OUT state_n VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends

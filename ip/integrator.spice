@@ -2,66 +2,66 @@
 .subckt integrator VDD VSS IBIAS VCOL VCOLP VTOP COL VINT PRE RST FLIP
 
 * bias mirrors
-xbiasdiode IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=8u ng=2 as=0.34p ad=0.17p ps=3.36u pd=1.68u
 * 8u long: DIBL at 1 uA made 4u mirrors run 15% high at fast
+xbiasdiode IBIAS IBIAS VSS VSS sg13_lv_nmos w=1u l=8u ng=2 as=0.34p ad=0.17p ps=3.36u pd=1.68u
 xbiastail vbp IBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xbiascasp vbpc IBIAS VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xtaildiode vbp vbp VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 1u/2u: unit of the tail and booster tail, 0.5 uA
+xtaildiode vbp vbp VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbiascasn vbnc vbp VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * cascode bias
 xcasnrep vbnc vbnc fold_ref VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.3u/6.5u in triode: fold nodes near 0.15 V at slow and 0.2 V at fast
 xcasnset fold_ref vbnc VSS VSS sg13_lv_nmos w=0.3u l=6.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 0.3u/5u in triode: fold nodes near 0.15 V at slow and 0.2 V at fast
 xcasprep vbpc vbpc top_ref VDD sg13_lv_pmos w=0.6u l=0.35u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xcaspset top_ref vbpc VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * 0.3u/1u in triode: 0.12 V across the top pair, so VINT reaches 0.85 V at 1.08 V
+xcaspset top_ref vbpc VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * tail
-xtail tail vbp VDD VDD sg13_lv_pmos w=52u l=2u ng=26 as=9.52p ad=8.84p ps=65.52u pd=60.84u
 * 26 units, 26 uA: the slew current in either direction
+xtail tail vbp VDD VDD sg13_lv_pmos w=52u l=2u ng=26 as=9.52p ad=8.84p ps=65.52u pd=60.84u
 
 * input pair, each side split for recycling
+* 12u/0.5u at 6.5 uA: weak inversion, and the source-tied well keeps Vsg low at VCOL 0.35 V
 xinpa fold_left VCOL tail tail sg13_lv_pmos w=12u l=0.5u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 xinpb recycle_a VCOL tail tail sg13_lv_pmos w=12u l=0.5u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 xinna fold_right COL tail tail sg13_lv_pmos w=12u l=0.5u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 xinnb recycle_b COL tail tail sg13_lv_pmos w=12u l=0.5u ng=3 as=2.72p ad=2.72p ps=17.36u pd=17.36u
-* 12u/0.5u at 6.5 uA: weak inversion, and the source-tied well keeps Vsg low at VCOL 0.35 V
 
 * recycling mirrors, 1:2
+* short 0.5u: the mirror pole carries two thirds of the signal, gain comes from the booster
 xrecadiode recycle_a recycle_a VSS VSS sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xrecaout fold_right recycle_a VSS VSS sg13_lv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
 xrecbdiode recycle_b recycle_b VSS VSS sg13_lv_nmos w=3u l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xrecbout fold_left recycle_b VSS VSS sg13_lv_nmos w=6u l=0.5u ng=2 as=2.04p ad=1.02p ps=13.36u pd=6.68u
-* short 0.5u: the mirror pole carries two thirds of the signal, gain comes from the booster
 
 * folded cascodes
-xcasnl mirror vbnc fold_left VSS sg13_lv_nmos w=12u l=0.5u ng=6 as=2.72p ad=2.04p ps=18.72u pd=14.04u
 * 12u: passes the full 26 uA when slewing up without starving the mirror
+xcasnl mirror vbnc fold_left VSS sg13_lv_nmos w=12u l=0.5u ng=6 as=2.72p ad=2.04p ps=18.72u pd=14.04u
 xcasnr VINT boost fold_right VSS sg13_lv_nmos w=6u l=0.5u ng=3 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+* 16u/0.35u: low Vdsat at the top of the swing, 26 uA at slew
 xcaspl mirror vbpc top_left VDD sg13_lv_pmos w=16u l=0.35u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
 xcaspr VINT vbpc top_right VDD sg13_lv_pmos w=16u l=0.35u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
-* 16u/0.35u: low Vdsat at the top of the swing, 26 uA at slew
 xtopl top_left mirror VDD VDD sg13_lv_pmos w=8u l=0.35u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 xtopr top_right mirror VDD VDD sg13_lv_pmos w=8u l=0.35u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 
 * cascode booster
 xbsttail boost_tail vbp VDD VDD sg13_lv_pmos w=2u l=2u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u
+* bulk on VDD: the higher Vt lifts the booster output to the cascode gate level
 xbstref boost_load fold_ref boost_tail VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbstin boost fold_right boost_tail VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* bulk on VDD: the higher Vt lifts the booster output to the cascode gate level
 xbstdiode boost_load boost_load VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xbstout boost boost_load VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * flip timing
+* long-channel pair: RST opens about 3 ns before plate B leaves VTOP
 xearly1p flip_early_n FLIP VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xearly1n flip_early_n FLIP VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xearly2p flip_early flip_early_n VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xearly2n flip_early flip_early_n VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* long-channel pair: RST opens about 3 ns before plate B leaves VTOP
-xslow1p flip_slow_n flip_early VDD VDD sg13_lv_pmos w=0.15u l=12u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * 0.15u/12u weak pull-up: flip_slow falls 15 to 21 ns after FLIP
+xslow1p flip_slow_n flip_early VDD VDD sg13_lv_pmos w=0.15u l=12u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xslow1n flip_slow_n flip_early VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xslow2p flip_slow flip_slow_n VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xslow2n flip_slow flip_slow_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -95,23 +95,24 @@ xshortn1 short flip_early VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0
 xshortn2 short slow_inv VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * precharge, reset and short switches
-xpre COL PRE VCOLP VSS sg13_lv_nmos w=16u l=0.13u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.72u
+* NMOS alone for all three: they conduct from the COL side, near 0.35 V
 * 16u: its resistance adds to the 2 kOhm of the two references in the cycle-0 precharge
+xpre COL PRE VCOLP VSS sg13_lv_nmos w=16u l=0.13u ng=8 as=3.4p ad=2.72p ps=23.4u pd=18.72u
 xrst VINT RST COL VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u
-xshort plate short COL VSS sg13_lv_nmos w=24u l=0.13u ng=12 as=4.76p ad=4.08p ps=32.76u pd=28.08u
 * We short Cf for about 15 ns when a frame ends, before plate B goes to VTOP. Every
 * precharge then starts from an empty Cf, so what the last frame held (full scale or
 * an over-trimmed clip) leaves no trace on the next one. 24u: it discharges 11.6 pF in time at slow.
-* NMOS alone for all three: they conduct from the COL side, near 0.35 V
+xshort plate short COL VSS sg13_lv_nmos w=24u l=0.13u ng=12 as=4.76p ad=4.08p ps=32.76u pd=28.08u
 
 * plate B switches
-xtop plate park VTOP VDD sg13_lv_pmos w=32u l=0.13u ng=16 as=6.12p ad=5.44p ps=42.12u pd=37.44u
 * 32u: in series with the 1 kOhm of VTOP during the precharge
+xtop plate park VTOP VDD sg13_lv_pmos w=32u l=0.13u ng=16 as=6.12p ad=5.44p ps=42.12u pd=37.44u
+* 40u/80u: this gate sits inside the integrate loop, and at mid-rail at slow both halves are weak
 xflipn plate connect VINT VSS sg13_lv_nmos w=40u l=0.13u ng=20 as=7.48p ad=6.8p ps=51.48u pd=46.8u
 xflipp plate connect_n VINT VDD sg13_lv_pmos w=80u l=0.13u ng=40 as=14.28p ad=13.6p ps=98.28u pd=93.6u
-* 40u/80u: this gate sits inside the integrate loop, and at mid-rail at slow both halves are weak
 
-* Cf, 4x4 units of 0.66 pF
+* Cf, 4x4 units of 0.66 pF, top plates on COL so that the bottom-plate parasitic sits on the
+* driven side
 xcf1 COL plate cap_cmim w=20.92u l=20.92u
 xcf2 COL plate cap_cmim w=20.92u l=20.92u
 xcf3 COL plate cap_cmim w=20.92u l=20.92u
@@ -128,11 +129,13 @@ xcf13 COL plate cap_cmim w=20.92u l=20.92u
 xcf14 COL plate cap_cmim w=20.92u l=20.92u
 xcf15 COL plate cap_cmim w=20.92u l=20.92u
 xcf16 COL plate cap_cmim w=20.92u l=20.92u
-* top plates on COL, so the bottom-plate parasitic sits on the driven side
 
-* wire estimates
+* 0.26 pF on the output: the sampler's switch hides CH from the OTA above 100 MHz, which
+* lifted the unity-gain frequency to 94 MHz and left 48 deg at slow. This sets it near 60 MHz.
+xccomp VINT VSS cap_cmim w=12.9u l=12.9u
+
+* wire estimates, the first for the bottom plates of the array and the route to the switches
 cw_plate plate VSS 60f
-* bottom plates of the array plus the route to the switches
 cw_col COL VSS 15f
 cw_vint VINT VSS 20f
 
