@@ -4,12 +4,13 @@ SIGNOFF ?= signoff
 CONFIG := signoff/cedmaccolumn.toml
 SEEDS ?= 40
 PYTHON ?= python3
+SHELL := /bin/bash
 
 RTL := rtl/trim_sar.sv rtl/trim_sar_cosim.sv
 COSIM := build/rtl/trim_sar_cosim.vvp
 WEIGHT := build/models/weight.osdi
 
-.PHONY: all build typ cal mc test unit signoff plots gds pex model clean
+.PHONY: all build typ cal mc blocks crossings test unit signoff plots gds pex model clean
 
 all: build
 
@@ -34,6 +35,26 @@ cal: build
 # calibration under mismatch, fixed seeds
 mc: build
 	$(SIGNOFF) sim $(CONFIG) cal --corner slow --samples $(SEEDS)
+
+# benches that no row uses, at every corner and under mismatch; figures in build/blocks.log
+blocks: build
+	@mkdir -p build; set -o pipefail; { \
+		$(SIGNOFF) sim $(CONFIG) integ --corner tt,slow,fast && \
+		$(SIGNOFF) sim $(CONFIG) comp --corner tt,slow,fast && \
+		$(SIGNOFF) sim $(CONFIG) comp --corner tt,slow,fast --samples 20 && \
+		$(SIGNOFF) sim $(CONFIG) dac --corner tt,slow,fast && \
+		$(SIGNOFF) sim $(CONFIG) dac --corner tt,slow,fast --samples 8; \
+	} 2>&1 | tee build/blocks.log
+
+# each block's shortest bench at the crossings of the ranges; figures in build/crossings.log
+CROSSINGS := slow,ff_hot_low,ss_hot,ss_bcs,ff_wcs
+CROSSING_BENCHES := loop settle droop stress pixel dac
+crossings: build
+	@mkdir -p build; set -o pipefail; { \
+		for bench in $(CROSSING_BENCHES); do \
+			$(SIGNOFF) sim bench/crossings.toml $$bench --corner $(CROSSINGS) || exit 1; \
+		done; \
+	} 2>&1 | tee build/crossings.log
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p "test_*.py" -v
