@@ -4,6 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/cedmaccolumn.toml
 SEEDS ?= 40
 PYTHON ?= python3
+SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 KLAYOUT ?= klayout
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -16,7 +17,7 @@ WEIGHT := build/models/weight.osdi
 DRAWN := sampler
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all build typ cal mc test unit signoff plots layout-plots gds pex model clean
+.PHONY: all build typ cal mc blocks crossings test unit signoff plots layout-plots gds pex model clean
 
 all: build
 
@@ -52,6 +53,26 @@ cal: build
 # calibration under mismatch, fixed seeds
 mc: build
 	$(SIGNOFF) sim $(CONFIG) cal --corner slow --samples $(SEEDS)
+
+# benches that no row uses, at every corner and under mismatch; figures in build/blocks.log
+blocks: build
+	@mkdir -p build; set -o pipefail; { \
+		$(SIGNOFF) sim $(CONFIG) integ --corner tt,slow,fast && \
+		$(SIGNOFF) sim $(CONFIG) comp --corner tt,slow,fast && \
+		$(SIGNOFF) sim $(CONFIG) comp --corner tt,slow,fast --samples 20 && \
+		$(SIGNOFF) sim $(CONFIG) dac --corner tt,slow,fast && \
+		$(SIGNOFF) sim $(CONFIG) dac --corner tt,slow,fast --samples 8; \
+	} 2>&1 | tee build/blocks.log
+
+# each block's shortest bench at the crossings of the ranges; figures in build/crossings.log
+CROSSINGS := slow,ff_hot_low,ss_hot,ss_bcs,ff_wcs
+CROSSING_BENCHES := loop settle droop stress pixel dac
+crossings: build
+	@mkdir -p build; set -o pipefail; { \
+		for bench in $(CROSSING_BENCHES); do \
+			$(SIGNOFF) sim bench/crossings.toml $$bench --corner $(CROSSINGS) || exit 1; \
+		done; \
+	} 2>&1 | tee build/crossings.log
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p "test_*.py" -v
