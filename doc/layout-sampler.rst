@@ -92,10 +92,12 @@ redraws the picture above with ``tools/layout_png.py``.
 match of 37 devices and 7 ports. It ends in SIGNOFF OPEN, because the droop row is judged
 with the comparator as a schematic, which has no layout yet.
 
-The figures below were each made by one ``signoff sim`` run on the extracted sampler. The
-other blocks in those benches (integrator, comparator, pixels, trim DAC) are schematics.
-The schematic figures are those of the README's results table, and droop was also run
-again here with ``--schematic`` (0.60 mV).
+The figures below were each made by one ``signoff sim`` run on this branch, after the
+integrator from main (with its output capacitor for phase margin) was merged in. The
+extracted column simulates the extracted sampler, and the schematic column is the same
+command with ``--schematic``. The sampler's schematic no longer carries wire estimates.
+The other blocks in these benches (integrator, comparator, pixels, trim DAC) are
+schematics in both columns.
 
 .. list-table::
    :header-rows: 1
@@ -110,23 +112,25 @@ again here with ``--schematic`` (0.60 mV).
      - 0.60 mV
    * - settle, slow (at most 40 ns)
      - ``signoff sim signoff/cedmaccolumn.toml settle --corner slow``
-     - 31.4 ns
-     - 28.0 ns
+     - 33.1 ns
+     - 29.3 ns
    * - stress, fast (at most 1.32 V)
      - ``signoff sim signoff/cedmaccolumn.toml stress --corner fast``
      - 1.308 V
-     - 1.29 V
+     - 1.291 V
    * - loop phase margin, slow (at least 45 deg)
      - ``signoff sim signoff/cedmaccolumn.toml loop --corner slow``
-     - 48.6 deg
-     - 48.2 deg
+     - 61.4 deg
+     - 61.1 deg
 
-The same droop deck in the sampler's own configuration
-(``signoff sim signoff/sampler.toml droop --corner fast``) gives the same 1.02 mV. Droop
-still misses the 1 mV stretch row by 0.02 mV. Settling is 3.4 ns slower and the largest
-terminal voltage 18 mV higher than on the schematic. The likely cause is the wiring on the
-boost nodes, several times the 1 fF that the schematic estimated for gate_h, but no run
-was made to separate it.
+Before the merge, with the earlier integrator, the extracted sampler gave 31.4 ns of
+settling and 48.6 deg of phase margin at slow, against 28.0 ns and 48.2 deg for the
+schematic in the README's results table. The same droop deck in the sampler's own
+configuration (``signoff sim signoff/sampler.toml droop --corner fast``) gives the same
+1.02 mV. Droop still misses the 1 mV stretch row by 0.02 mV. Settling is about 4 ns
+slower and the largest terminal voltage 17 mV higher than on the schematic. The likely
+cause is the wiring on the boost nodes, several times the 1 fF that the schematic
+estimated for gate_h, but no run was made to separate it.
 
 Wiring capacitance
 ------------------
