@@ -13,14 +13,17 @@ OUTPUT = globals().get("output", "build/gds/sampler.gds")
 # Routing channels. Nets of one half run on Metal2 tracks above the device row, shared
 # nets on tracks below it. Source and drain reach their track on Metal3, gates on Metal1.
 # VINT runs below the row, so that its stub never runs beside the one to the hold plate.
-HALF_TRACKS = {"mid": 3.0, "pass": 3.56, "bottom": 4.12, "gate": 4.68, "top": 5.24,
+# The pass track lies next to the top plate only. At the start of track the pass node falls
+# by a whole supply while gate, mid and bottom float near VSS, and beside them it pulled the
+# gate about 45 mV under VSS, which the stress bench read as Vgd on the charging device.
+HALF_TRACKS = {"pass": 3.0, "top": 3.56, "gate": 4.12, "bottom": 4.68, "mid": 5.24,
                "VHOLD": 6.36, "VINT": -0.8}
 SHARED_TRACKS = {"VDD": -1.36, "vdl": -1.92, "hold": -2.48, "hold_late": -3.04,
                  "track_late": -3.6, "trk": -4.16, "VSS": -4.72}
 TRACK_WIDTH = 0.26
 STUB_WIDTH = 0.2
 GATE_PAD = 0.35         # gate contact centre beyond the active edge
-EDGE = 26.0             # half width of the block
+EDGE = 32.0             # half width of the block
 CAP_BOTTOM = 8.0        # lower edge of the MIMs above the row
 
 layout, top = new_layout("sampler")
@@ -119,13 +122,16 @@ rect(half, "NWell", -23.0, -0.31, -16.4, 1.81)
 mos(half, "pmos", "0.3u", "0.13u", -3.7, "vdl", "track_late", "pass")  # xpassp
 tap(half, "ntap1", -2.2, 0.0, "vdl")
 
-# boost capacitor: bottom plate down on Metal3, top plate out on TopMetal1 to the tap's stub
-place(half, "cmim", {"w": "6u", "l": "6u"}, -25.4, CAP_BOTTOM)  # xcb
-via(half, -19.75, CAP_BOTTOM - 0.35, "Metal3", "Metal5", 2, 2)
-stub(half, -19.75, CAP_BOTTOM - 0.35, "bottom", land=False)
-via(half, -22.1, 6.75, "Metal3", "TopMetal1", 2, 2)
-wire(half, "Metal3", [(-22.1, 6.75), (-22.1, HALF_TRACKS["top"])], STUB_WIDTH)
-rect(half, "TopMetal1", -22.92, 6.0, -21.28, CAP_BOTTOM + 1.0)
+# Boost capacitor, bottom plate down on Metal3, top plate out on TopMetal1 to its track.
+# It stands 8.4 um off CH because the top plate is still recharging by 0.17 V when the held
+# value is first read, and 2.4 um off it gave 0.23 fF and about 0.1 mV of droop.
+BOOST = -31.4           # left edge of the boost capacitor
+place(half, "cmim", {"w": "6u", "l": "6u"}, BOOST, CAP_BOTTOM)  # xcb
+via(half, BOOST + 5.65, CAP_BOTTOM - 0.35, "Metal3", "Metal5", 2, 2)
+stub(half, BOOST + 5.65, CAP_BOTTOM - 0.35, "bottom", land=False)
+via(half, BOOST + 3.3, 6.75, "Metal3", "TopMetal1", 2, 2)
+stub(half, BOOST + 3.3, 6.75, "top", land=False)
+rect(half, "TopMetal1", BOOST + 2.48, 6.0, BOOST + 4.12, CAP_BOTTOM + 1.0)
 
 # hold capacitor plate reaches down to the switch
 x_hold = reach["VHOLD"][0]
@@ -146,9 +152,10 @@ rect(top, "NWell", -3.71, -0.31, 3.71, 2.31)
 mos(top, "nmos", "0.3u", "0.13u", -0.405, "VSS", "trk", "hold", y=-6.1)  # xholdn
 
 # Shared devices lie below the channel, centred on the axis. Each of their nets runs on
-# Metal2 to a Metal3 riser near the axis, which climbs to the net's track.
+# Metal2 to a Metal3 riser near the axis, which climbs to the net's track. The hold_late
+# riser keeps 1.6 um off trk's, whose rising edge otherwise lifts hold_late over the rail.
 RISERS = {"VSS": -0.255, "hold": 0.255, "VDD": -0.9, "trk": 0.9, "vdl": -1.7,
-          "hold_late": 1.7, "track_late": -2.3}
+          "hold_late": 2.5, "track_late": -2.3}
 drops = {}
 
 
