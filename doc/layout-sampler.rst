@@ -4,7 +4,7 @@ Sampler layout
 The sampler is drawn by ``layout/sampler.py``, a KLayout script that places the kit's
 PCells (SG13_dev) one at a time and draws every wire itself. The drawing primitives that
 the integrator's script will share (a PCell, a via stack, a wire, a label) are in
-``layout/drawing.py``. The block is 52.3 um wide and 69.4 um tall (3626 um² as signoff
+``layout/drawing.py``. The block is 64.3 um wide and 69.4 um tall (4458 um² as signoff
 reports it).
 
 .. image:: plots/sampler_layout.png
@@ -17,9 +17,9 @@ The layout is symmetric about a vertical axis. From the top down it has five ban
 
 - the hold capacitor CH (xch_h, 16 x 16 um) and the reference capacitor (xch_r,
   16.4 x 16.4 um) side by side across the axis, each with its boost capacitor (xcb) on
-  its outer side;
-- a channel of Metal2 tracks for the inner nets of each half (mid, pass, bottom, gate,
-  top);
+  its outer side, 8.4 um from CH and 8.0 um from the reference capacitor;
+- a channel of Metal2 tracks for the inner nets of each half (from the row up: pass, top,
+  gate, bottom, mid);
 - the device row. Each half holds its seven NMOS, a substrate tap, and the three bootstrap
   PMOS in an n-well of their own on the top plate net (top_h or top_r), tied by an ntap.
   On the axis, one n-well on vdl holds the hold phase PMOS and both pass gate pull-ups;
@@ -40,6 +40,13 @@ VINT has its track below the device row although it belongs to one half. The fir
 routed it above, next to the hold node, and the droop of the extracted sampler came out at
 2.84 mV against 0.60 mV on the schematic (see the failure note on VINT wiring beside the
 hold node).
+
+Three placements keep the boosted nodes quiet. The pass track lies next to the top plate's
+track only, because its fall at the start of track pulled the floating gate under VSS
+while it ran between mid and bottom. The hold_late riser keeps 1.6 um from trk's. The boost
+capacitors stand well off the hold capacitors, because the top plate is still recharging
+when the held value is first read. The failure notes on the pass node's wiring and on the
+boost capacitor's fringe give the runs behind each.
 
 Matching
 --------
@@ -92,10 +99,10 @@ redraws the picture above with ``tools/layout_png.py``.
 match of 37 devices and 7 ports. It ends in SIGNOFF OPEN, because the droop row is judged
 with the comparator as a schematic, which has no layout yet.
 
-The figures below were each made by one ``signoff sim`` run on this branch, after the
-integrator from main (with its output capacitor for phase margin) was merged in. The
-extracted column simulates the extracted sampler, and the schematic column is the same
-command with ``--schematic``. The sampler's schematic no longer carries wire estimates.
+The figures below were each made by one ``signoff sim`` run on the layout as it is now
+drawn, with the integrator that has its output capacitor for phase margin. The extracted
+column simulates the extracted sampler, and the schematic column is the same command with
+``--schematic``. The sampler's schematic no longer carries wire estimates.
 The other blocks in these benches (integrator, comparator, pixels, trim DAC) are
 schematics in both columns.
 
@@ -108,34 +115,33 @@ schematics in both columns.
      - Schematic
    * - droop, fast (at most 3 mV)
      - ``signoff sim signoff/cedmaccolumn.toml droop --corner fast``
-     - 1.02 mV
+     - 0.92 mV
      - 0.60 mV
    * - settle, slow (at most 40 ns)
      - ``signoff sim signoff/cedmaccolumn.toml settle --corner slow``
-     - 33.1 ns
+     - 32.6 ns
      - 29.3 ns
    * - stress, fast (at most 1.32 V)
      - ``signoff sim signoff/cedmaccolumn.toml stress --corner fast``
-     - 1.308 V
+     - 1.2895 V
      - 1.291 V
    * - loop phase margin, slow (at least 45 deg)
      - ``signoff sim signoff/cedmaccolumn.toml loop --corner slow``
      - 61.4 deg
      - 61.1 deg
 
-Before the merge, with the earlier integrator, the extracted sampler gave 31.4 ns of
-settling and 48.6 deg of phase margin at slow, against 28.0 ns and 48.2 deg for the
-schematic in the README's results table. The same droop deck in the sampler's own
-configuration (``signoff sim signoff/sampler.toml droop --corner fast``) gives the same
-1.02 mV. Droop still misses the 1 mV stretch row by 0.02 mV. Settling is about 4 ns
-slower and the largest terminal voltage 17 mV higher than on the schematic. The likely
-cause is the wiring on the boost nodes, several times the 1 fF that the schematic
-estimated for gate_h, but no run was made to separate it.
+The same droop deck in the sampler's own configuration (``signoff run
+signoff/sampler.toml``) gives the same 0.92 mV, which meets the 1 mV stretch row. The
+first drawing gave 1.02 mV of droop, 33.1 ns of settling and 1.308 V of stress. The stress
+figure now comes from xholdn, whose gate sits at the TRACK level less the drop across
+xrin, as on the schematic. The boosted devices reach 1.277 V. Settling is still about
+3 ns slower than on the schematic. The figures at the crossings of the specification's
+ranges are in the notes on the sampler at the crossings.
 
 Wiring capacitance
 ------------------
 
-signoff reports 138.0 fF of wiring capacitance in the whole block (figure
+signoff reports 137.1 fF of wiring capacitance in the whole block (figure
 sampler.wiring_fF). Summed over every coupling that Magic gives each net, the nodes that
 matter are:
 
@@ -146,31 +152,36 @@ matter are:
      - Wiring (fF)
      - Schematic estimate (fF)
    * - gate_h, gate_r
-     - 5.8, 5.8
+     - 5.5, 5.5
      - 1
    * - top_h, top_r
-     - 4.9, 5.0
+     - 5.3, 5.3
      -
    * - bottom_h, bottom_r
-     - 8.8, 9.0
+     - 8.4, 8.4
+     -
+   * - pass_h, pass_r
+     - 4.6, 4.6
      -
    * - VHOLD, VREF
-     - 5.3, 6.0
+     - 5.2, 5.9
      -
    * - trk
-     - 7.4
+     - 7.0
      - 1
    * - hold
-     - 9.7
+     - 9.6
      - 2
    * - hold_late, track_late
-     - 12.3, 12.9
+     - 11.6, 12.9
      - 2, 2
 
-Of the 5.8 fF on gate_h, 1.8 fF goes to bottom_h and 1.0 fF to top_h, which move with the
-gate while it is boosted, and 1.7 fF goes to VSS. Between VINT and VHOLD there is 0.25 fF.
-No wire of VINT runs near the hold node any more, so we take most of it to be in the
-switch's own contact strips.
+Of the 5.5 fF on gate_h, 1.6 fF goes to bottom_h and 0.9 fF to top_h, which move with the
+gate while it is boosted, and 1.3 fF goes to VSS. More wiring on the gate is not what
+costs stress margin. It damps the kick that the pass node gives the floating gate at the
+start of track (see the failure note on the pass node's wiring). Between VINT and VHOLD
+there is 0.25 fF. No wire of VINT runs near the hold node any more, so we take most of it
+to be in the switch's own contact strips, though no run has separated it.
 
 Planted fault
 -------------
