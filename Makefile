@@ -13,7 +13,7 @@ COSIM := build/rtl/trim_sar_cosim.vvp
 WEIGHT := build/models/weight.osdi
 
 # drawn blocks, each with layout/NAME.py and signoff/NAME.toml
-DRAWN := sampler
+DRAWN := sampler integrator
 GDS := $(DRAWN:%=build/gds/%.gds)
 
 .PHONY: all build typ cal mc test unit signoff plots layout-plots gds pex model clean

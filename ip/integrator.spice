@@ -134,9 +134,4 @@ xcf16 COL plate cap_cmim w=20.92u l=20.92u
 * lifted the unity-gain frequency to 94 MHz and left 48 deg at slow. This sets it near 60 MHz.
 xccomp VINT VSS cap_cmim w=12.9u l=12.9u
 
-* wire estimates, the first for the bottom plates of the array and the route to the switches
-cw_plate plate VSS 60f
-cw_col COL VSS 15f
-cw_vint VINT VSS 20f
-
 .ends integrator
