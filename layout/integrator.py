@@ -29,16 +29,16 @@ vias = {}               # (channel, net): x of every Metal2 to Metal3 via on its
 
 
 def mos(name, model, w, l, ng, drain, gate, source, bulk, sd="up", gate_side="down", turn=(),
-        gate_at=None, taps_above=()):
+        gate_at=None, taps_above=(), space=SPACE):
     """A device as in the netlist; turn lists the nets whose stubs leave on the other side."""
     return {"name": name, "cell": model, "params": {"w": w, "l": l, "ng": ng},
             "drain": drain, "gate": gate, "source": source, "well": bulk if model == "pmos" else None,
             "sd": sd, "gate_side": gate_side, "turn": turn, "gate_at": gate_at,
-            "taps_above": taps_above}
+            "taps_above": taps_above, "space": space}
 
 
 def tap(cell, net, side):
-    return {"cell": cell, "net": net, "sd": side, "well": net if cell == "ntap1" else None}
+    return {"cell": cell, "net": net, "sd": side, "well": net if cell == "ntap1" else None, "space": SPACE}
 
 
 def gap(width, name=None):
@@ -63,7 +63,7 @@ ROW_SWITCH = [
 ]
 
 # flip timing logic on the left, everything up to channel B; OTA PMOS on the right, down
-LOGIC = {"sd": "up", "gate_side": "up"}
+LOGIC = {"sd": "up", "gate_side": "up", "space": 0.35}
 OTA_P = {"sd": "down", "gate_side": "down", "turn": ("VDD",)}
 ROW_ONE = [
     tap("ptap1", "VSS", "up"),
@@ -109,32 +109,37 @@ ROW_ONE = [
     mos("xtopr", "pmos", "8u", "0.35u", 2, "top_right", "mirror", "VDD", "VDD", **OTA_P),
     mos("xcaspr", "pmos", "16u", "0.35u", 4, "VINT", "vbpc", "top_right", "VDD", **OTA_P),
     gap(0.6, "vint"),
-    mos("xbstref", "pmos", "1u", "0.5u", 1, "boost_load", "fold_ref", "boost_tail", "VDD", **OTA_P),
-    mos("xbstin", "pmos", "1u", "0.5u", 1, "boost", "fold_right", "boost_tail", "VDD", **OTA_P),
-    mos("xbsttail", "pmos", "2u", "2u", 2, "boost_tail", "vbp", "VDD", "VDD", **OTA_P),
     tap("ntap1", "VDD", "up"),
 ]
 
-# bias mirrors on the left, OTA NMOS cascodes and booster on the right; gates up
+# Bias mirrors on the left, OTA NMOS cascodes and the whole booster on the right, gates up.
+# The booster runs on 0.5 uA a branch, so a few fF on its nodes slow the main loop's
+# settling. All of it therefore sits beside the right cascode, on the lowest tracks above.
 BIAS_N = {"sd": "up", "gate_side": "up", "turn": ("VSS", "fold_left", "fold_right")}
+BOOST_P = {"sd": "up", "gate_side": "up", "turn": ("VDD",)}
 ROW_BIAS = [
     tap("ptap1", "VSS", "down"),
     mos("xbiascasp", "nmos", "0.5u", "8u", 1, "vbpc", "IBIAS", "VSS", "VSS", **BIAS_N),
     mos("xbiasdiode", "nmos", "1u", "8u", 2, "IBIAS", "IBIAS", "VSS", "VSS", **BIAS_N),
     mos("xbiastail", "nmos", "0.5u", "8u", 1, "vbp", "IBIAS", "VSS", "VSS", **BIAS_N),
+    mos("xcasnset", "nmos", "0.3u", "6.5u", 1, "fold_ref", "vbnc", "VSS", "VSS", **BIAS_N),
     tap("ptap1", "VSS", "down"),
 ]
 ROW_TWO = [
     tap("ptap1", "VSS", "down"),
-    mos("xcasnset", "nmos", "0.3u", "6.5u", 1, "fold_ref", "vbnc", "VSS", "VSS", **BIAS_N),
     mos("xcasnrep", "nmos", "0.3u", "0.5u", 1, "vbnc", "vbnc", "fold_ref", "VSS", **BIAS_N),
     mos("xcasnl", "nmos", "12u", "0.5u", 6, "mirror", "vbnc", "fold_left", "VSS", **BIAS_N),
     gap(0.5, "axis"),
     mos("xcasnr", "nmos", "6u", "0.5u", 3, "VINT", "boost", "fold_right", "VSS", **BIAS_N),
-    gap(0.8, "fold_right"),
     mos("xbstout", "nmos", "0.5u", "0.5u", 1, "boost", "boost_load", "VSS", "VSS", **BIAS_N),
     mos("xbstdiode", "nmos", "0.5u", "0.5u", 1, "boost_load", "boost_load", "VSS", "VSS", **BIAS_N),
-    tap("ptap1", "VSS", "down"),
+    gap(0.3),
+    tap("ntap1", "VDD", "down"),
+    mos("xbstin", "pmos", "1u", "0.5u", 1, "boost", "fold_right", "boost_tail", "VDD", sd="up",
+        gate_side="down"),
+    mos("xbstref", "pmos", "1u", "0.5u", 1, "boost_load", "fold_ref", "boost_tail", "VDD", **BOOST_P),
+    mos("xbsttail", "pmos", "2u", "2u", 2, "boost_tail", "vbp", "VDD", "VDD", **BOOST_P),
+    tap("ntap1", "VDD", "down"),
 ]
 
 # recycling mirrors either side of the input pair, which sits in its own well on the tail
@@ -171,13 +176,15 @@ ROW_FOUR = [
     tap("ntap1", "VDD", "down"),
 ]
 
-# tracks of each channel from the bottom up; nets on one track never overlap in x
+# Tracks of each channel from the bottom up; nets on one track never overlap in x. The
+# booster's nets have bias tracks between them: 1.2 fF from boost to boost_load cost 1.5 ns
+# of settling at slow.
 CHANNELS = {
     "bottom": ["vbnc", "vbp", "VDD"],
     "tail": ["tail", "VCOL", "COL", "VSS"],
-    "fold": ["recycle_a recycle_b", "fold_left fold_right", "VSS"],
-    "bias": ["fold_right", "IBIAS", "vbnc", "boost_load", "fold_ref", "boost", "vbp", "vbpc", "VINT", "mirror",
-             "top_ref top_left top_right boost_tail"],
+    "fold": ["recycle_a recycle_b", "fold_left fold_right", "VSS", "VDD"],
+    "bias": ["IBIAS boost_tail", "vbnc", "boost", "vbp", "boost_load", "fold_ref", "vbpc", "VINT", "mirror",
+             "top_ref top_left top_right"],
     "logic": ["VDD", "VSS", "FLIP", "flip_early_n", "flip_early", "flip_slow_n", "flip_slow",
               "slow_inv", "flip_late_n", "flip_late", "nand_mid nor_mid short_mid", "park_n",
               "connect", "connect_n", "park", "short", "PRE RST"],
@@ -200,15 +207,17 @@ SPINES = {"VSS": 0.6, "VDD": 1.4}
 
 
 def place_row(row, entries, x):
+    space = 0.0
     for entry in entries:
         if "gap" in entry:
             if entry["name"]:
-                marks[(row, entry["name"])] = x - SPACE + (entry["gap"] + SPACE) / 2
+                marks[(row, entry["name"])] = x - space + (entry["gap"] + space) / 2
             x += entry["gap"]
             continue
+        space = entry["space"]
         if "net" in entry:
             entry["inst"] = place(top, entry["cell"], {"w": "1u", "l": "1u"}, x, 0.0)
-            x += 1.0 + SPACE
+            x += 1.0 + space
             continue
         instance = place(top, entry["cell"], entry["params"], x, 0.0)
         entry["inst"] = instance
@@ -218,7 +227,7 @@ def place_row(row, entries, x):
         for index in entry["taps_above"]:
             x_tap = strips[index].center().x - 0.5
             entry["extra"].append(place(top, "ntap1", {"w": "1u", "l": "1u"}, x_tap, active + 0.6))
-        x = max(box.right for box in boxes(instance, "Activ")) + SPACE
+        x = max(box.right for box in boxes(instance, "Activ")) + space
 
 
 def instances(entries):
@@ -439,7 +448,6 @@ for net, x in SPINES.items():
 # bias and signal nets that join two channels
 riser("vbp", "bottom", 17.0, "bias", 17.0)
 riser("vbnc", "bottom", 18.2, "bias", 18.2)
-riser("fold_right", "fold", marks[("two", "fold_right")], "bias", marks[("two", "fold_right")])
 riser("VINT", "bias", marks[("one", "vint")] - 0.4, "plate", marks[("switch", "vint")],
       y_jog=channels["logic"]["slow_inv"])
 riser("COL", "tail", marks[("three", "col")], "plate", marks[("switch", "col")], y_jog=row_y["two"] - 1.2)
