@@ -26,6 +26,7 @@ layout, top = new_layout("integrator")
 reach = {}              # (channel, net): x of every stub and riser on its track
 marks = {}              # (row, name): centre of a named gap
 vias = {}               # (channel, net): x of every Metal2 to Metal3 via on its track
+gate_vias = {}          # (channel, net): x of every Metal1 to Metal2 via on its track
 
 
 def mos(name, model, w, l, ng, drain, gate, source, bulk, sd="up", gate_side="down", turn=(),
@@ -45,6 +46,47 @@ def gap(width, name=None):
     return {"gap": width, "name": name}
 
 
+# Flip timing logic, PMOS over NMOS, in columns of one gate each. Shared nets run on the
+# channel between the rows, so a PMOS and the NMOS under it put the same net on the same x.
+# These devices are long and weak, and were sized for nodes of a few fF: flip_slow_n must
+# stay short, or the short of Cf outlasts the precharge (failure note on the flip logic).
+LOGIC_P = {"sd": "down", "gate_side": "down", "turn": ("VDD", "nor_mid", "short_mid")}
+LOGIC_N = {"sd": "up", "gate_side": "up", "turn": ("VSS", "nand_mid")}
+LOGIC = [
+    (mos("xslow1p", "pmos", "0.15u", "12u", 1, "flip_slow_n", "flip_early", "VDD", "VDD",
+         gate_at=-0.5, **LOGIC_P),
+     mos("xslow1n", "nmos", "0.3u", "0.13u", 1, "flip_slow_n", "flip_early", "VSS", "VSS", **LOGIC_N)),
+    (mos("xslow2p", "pmos", "2u", "0.13u", 1, "flip_slow", "flip_slow_n", "VDD", "VDD", **LOGIC_P),
+     mos("xslow2n", "nmos", "1u", "0.13u", 1, "flip_slow", "flip_slow_n", "VSS", "VSS", **LOGIC_N)),
+    (mos("xslowinvp", "pmos", "0.3u", "0.13u", 1, "slow_inv", "flip_slow", "VDD", "VDD", **LOGIC_P),
+     mos("xslowinvn", "nmos", "0.15u", "0.13u", 1, "slow_inv", "flip_slow", "VSS", "VSS", **LOGIC_N)),
+    (mos("xearly2p", "pmos", "0.3u", "1u", 1, "flip_early", "flip_early_n", "VDD", "VDD", **LOGIC_P),
+     mos("xearly2n", "nmos", "0.15u", "1u", 1, "flip_early", "flip_early_n", "VSS", "VSS", **LOGIC_N)),
+    (mos("xearly1p", "pmos", "0.3u", "1u", 1, "flip_early_n", "FLIP", "VDD", "VDD", **LOGIC_P),
+     mos("xearly1n", "nmos", "0.15u", "1u", 1, "flip_early_n", "FLIP", "VSS", "VSS", **LOGIC_N)),
+    (mos("xshortp1", "pmos", "2u", "0.13u", 1, "short_mid", "flip_early", "VDD", "VDD", **LOGIC_P),
+     mos("xshortn1", "nmos", "0.5u", "0.13u", 1, "short", "flip_early", "VSS", "VSS", **LOGIC_N)),
+    (mos("xshortp2", "pmos", "2u", "0.13u", 1, "short", "slow_inv", "short_mid", "VDD", **LOGIC_P),
+     mos("xshortn2", "nmos", "0.5u", "0.13u", 1, "short", "slow_inv", "VSS", "VSS", **LOGIC_N)),
+    (mos("xnorp1", "pmos", "1.2u", "0.13u", 1, "nor_mid", "flip_early", "VDD", "VDD", **LOGIC_P),
+     mos("xnorn1", "nmos", "0.3u", "0.13u", 1, "park_n", "flip_early", "VSS", "VSS", **LOGIC_N)),
+    (mos("xlate1p", "pmos", "0.3u", "1u", 1, "flip_late_n", "flip_slow", "VDD", "VDD", **LOGIC_P),
+     mos("xlate1n", "nmos", "0.15u", "1u", 1, "flip_late_n", "flip_slow", "VSS", "VSS", **LOGIC_N)),
+    (mos("xlate2p", "pmos", "0.3u", "1u", 1, "flip_late", "flip_late_n", "VDD", "VDD", **LOGIC_P),
+     mos("xlate2n", "nmos", "0.15u", "1u", 1, "flip_late", "flip_late_n", "VSS", "VSS", **LOGIC_N)),
+    (mos("xnorp2", "pmos", "1.2u", "0.13u", 1, "park_n", "flip_late", "nor_mid", "VDD", **LOGIC_P),
+     mos("xnorn2", "nmos", "0.3u", "0.13u", 1, "park_n", "flip_late", "VSS", "VSS", **LOGIC_N)),
+    (mos("xparkp", "pmos", "1u", "0.13u", 1, "park", "park_n", "VDD", "VDD", **LOGIC_P),
+     mos("xparkn", "nmos", "0.5u", "0.13u", 1, "park", "park_n", "VSS", "VSS", **LOGIC_N)),
+    (mos("xnandp2", "pmos", "2u", "0.13u", 1, "connect_n", "flip_late", "VDD", "VDD", **LOGIC_P),
+     mos("xnandn2", "nmos", "2u", "0.13u", 1, "nand_mid", "flip_late", "VSS", "VSS", **LOGIC_N)),
+    (mos("xnandp1", "pmos", "2u", "0.13u", 1, "connect_n", "flip_slow", "VDD", "VDD", **LOGIC_P),
+     mos("xnandn1", "nmos", "2u", "0.13u", 1, "connect_n", "flip_slow", "nand_mid", "VSS", **LOGIC_N)),
+    (mos("xconnp", "pmos", "2u", "0.13u", 1, "connect", "connect_n", "VDD", "VDD", **LOGIC_P),
+     mos("xconnn", "nmos", "1u", "0.13u", 1, "connect", "connect_n", "VSS", "VSS", **LOGIC_N)),
+]
+LOGIC_X = 4.0
+
 # switches below Cf, sources and drains up to channel A, gates down to channel B
 ROW_SWITCH = [
     tap("ntap1", "VDD", "up"),
@@ -62,44 +104,9 @@ ROW_SWITCH = [
     tap("ptap1", "VSS", "up"),
 ]
 
-# flip timing logic on the left, everything up to channel B; OTA PMOS on the right, down
-LOGIC = {"sd": "up", "gate_side": "up", "space": 0.35}
+# OTA PMOS: mirror and cascodes either side of the axis, sources and drains down
 OTA_P = {"sd": "down", "gate_side": "down", "turn": ("VDD",)}
 ROW_ONE = [
-    tap("ptap1", "VSS", "up"),
-    mos("xearly1n", "nmos", "0.15u", "1u", 1, "flip_early_n", "FLIP", "VSS", "VSS", **LOGIC),
-    mos("xearly2n", "nmos", "0.15u", "1u", 1, "flip_early", "flip_early_n", "VSS", "VSS", **LOGIC),
-    mos("xslow1n", "nmos", "0.3u", "0.13u", 1, "flip_slow_n", "flip_early", "VSS", "VSS", **LOGIC),
-    mos("xslow2n", "nmos", "1u", "0.13u", 1, "flip_slow", "flip_slow_n", "VSS", "VSS", **LOGIC),
-    mos("xslowinvn", "nmos", "0.15u", "0.13u", 1, "slow_inv", "flip_slow", "VSS", "VSS", **LOGIC),
-    mos("xlate1n", "nmos", "0.15u", "1u", 1, "flip_late_n", "flip_slow", "VSS", "VSS", **LOGIC),
-    mos("xlate2n", "nmos", "0.15u", "1u", 1, "flip_late", "flip_late_n", "VSS", "VSS", **LOGIC),
-    mos("xnandn1", "nmos", "2u", "0.13u", 1, "connect_n", "flip_slow", "nand_mid", "VSS", **LOGIC),
-    mos("xnandn2", "nmos", "2u", "0.13u", 1, "nand_mid", "flip_late", "VSS", "VSS", **LOGIC),
-    mos("xconnn", "nmos", "1u", "0.13u", 1, "connect", "connect_n", "VSS", "VSS", **LOGIC),
-    mos("xnorn1", "nmos", "0.3u", "0.13u", 1, "park_n", "flip_early", "VSS", "VSS", **LOGIC),
-    mos("xnorn2", "nmos", "0.3u", "0.13u", 1, "park_n", "flip_late", "VSS", "VSS", **LOGIC),
-    mos("xparkn", "nmos", "0.5u", "0.13u", 1, "park", "park_n", "VSS", "VSS", **LOGIC),
-    mos("xshortn1", "nmos", "0.5u", "0.13u", 1, "short", "flip_early", "VSS", "VSS", **LOGIC),
-    mos("xshortn2", "nmos", "0.5u", "0.13u", 1, "short", "slow_inv", "VSS", "VSS", **LOGIC),
-    tap("ptap1", "VSS", "up"),
-    gap(0.6),
-    tap("ntap1", "VDD", "up"),
-    mos("xearly1p", "pmos", "0.3u", "1u", 1, "flip_early_n", "FLIP", "VDD", "VDD", **LOGIC),
-    mos("xearly2p", "pmos", "0.3u", "1u", 1, "flip_early", "flip_early_n", "VDD", "VDD", **LOGIC),
-    mos("xslow1p", "pmos", "0.15u", "12u", 1, "flip_slow_n", "flip_early", "VDD", "VDD", **LOGIC),
-    mos("xslow2p", "pmos", "2u", "0.13u", 1, "flip_slow", "flip_slow_n", "VDD", "VDD", **LOGIC),
-    mos("xslowinvp", "pmos", "0.3u", "0.13u", 1, "slow_inv", "flip_slow", "VDD", "VDD", **LOGIC),
-    mos("xlate1p", "pmos", "0.3u", "1u", 1, "flip_late_n", "flip_slow", "VDD", "VDD", **LOGIC),
-    mos("xlate2p", "pmos", "0.3u", "1u", 1, "flip_late", "flip_late_n", "VDD", "VDD", **LOGIC),
-    mos("xnandp1", "pmos", "2u", "0.13u", 1, "connect_n", "flip_slow", "VDD", "VDD", **LOGIC),
-    mos("xnandp2", "pmos", "2u", "0.13u", 1, "connect_n", "flip_late", "VDD", "VDD", **LOGIC),
-    mos("xconnp", "pmos", "2u", "0.13u", 1, "connect", "connect_n", "VDD", "VDD", **LOGIC),
-    mos("xnorp1", "pmos", "1.2u", "0.13u", 1, "nor_mid", "flip_early", "VDD", "VDD", **LOGIC),
-    mos("xnorp2", "pmos", "1.2u", "0.13u", 1, "park_n", "flip_late", "nor_mid", "VDD", **LOGIC),
-    mos("xparkp", "pmos", "1u", "0.13u", 1, "park", "park_n", "VDD", "VDD", **LOGIC),
-    mos("xshortp1", "pmos", "2u", "0.13u", 1, "short_mid", "flip_early", "VDD", "VDD", **LOGIC),
-    mos("xshortp2", "pmos", "2u", "0.13u", 1, "short", "slow_inv", "short_mid", "VDD", **LOGIC),
     tap("ntap1", "VDD", "up"),
     mos("xcaspset", "pmos", "0.3u", "1u", 1, "top_ref", "vbpc", "VDD", "VDD", **OTA_P),
     mos("xcasprep", "pmos", "0.6u", "0.35u", 1, "vbpc", "vbpc", "top_ref", "VDD", **OTA_P),
@@ -180,14 +187,15 @@ ROW_FOUR = [
 # booster's nets have bias tracks between them: 1.2 fF from boost to boost_load cost 1.5 ns
 # of settling at slow.
 CHANNELS = {
-    "bottom": ["vbnc", "vbp", "VDD"],
+    "logic_low": ["VSS", "nand_mid"],
+    "logic_mid": ["FLIP", "flip_early_n", "flip_early", "flip_slow_n", "flip_slow", "slow_inv",
+                  "flip_late_n", "flip_late", "park_n", "park", "short", "connect_n", "connect"],
+    "bottom": ["nor_mid short_mid", "VDD", "vbp", "vbnc"],
     "tail": ["tail", "VCOL", "COL", "VSS"],
     "fold": ["recycle_a recycle_b", "fold_left fold_right", "VSS", "VDD"],
     "bias": ["IBIAS boost_tail", "vbnc", "boost", "vbp", "boost_load", "fold_ref", "vbpc", "VINT", "mirror",
              "top_ref top_left top_right"],
-    "logic": ["VDD", "VSS", "FLIP", "flip_early_n", "flip_early", "flip_slow_n", "flip_slow",
-              "slow_inv", "flip_late_n", "flip_late", "nand_mid nor_mid short_mid", "park_n",
-              "connect", "connect_n", "park", "short", "PRE RST"],
+    "logic": ["VDD", "connect", "connect_n", "park", "short", "PRE RST"],
     "plate": ["VINT", "VSS", "VDD", "plate", "COL", "VTOP VCOLP"],
 }
 
@@ -195,12 +203,15 @@ CHANNELS = {
 # rows from the bottom up: name, parts (entries, left edge or the row whose axis it shares),
 # channel below and channel above
 ROWS = [
+    ("logic_n", [([nmos for _, nmos in LOGIC], None)], "logic_low", "logic_mid"),
+    ("logic_p", [([pmos for pmos, _ in LOGIC], None)], "logic_mid", "bottom"),
     ("four", [(ROW_FOUR, 20.0)], "bottom", "tail"),
-    ("three", [(ROW_THREE, "one")], "tail", "fold"),
-    ("two", [(ROW_BIAS, 2.5), (ROW_TWO, "one")], "fold", "bias"),
-    ("one", [(ROW_ONE, 2.5)], "bias", "logic"),
+    ("three", [(ROW_THREE, "axis")], "tail", "fold"),
+    ("two", [(ROW_BIAS, 2.5), (ROW_TWO, "axis")], "fold", "bias"),
+    ("one", [(ROW_ONE, "axis")], "bias", "logic"),
     ("switch", [(ROW_SWITCH, 18.6)], "logic", "plate"),
 ]
+AXIS = 72.5             # the OTA's axis of symmetry
 ARRAY_X = 0.6           # left edge of the first column of Cf
 CAP_X = 2.6             # left edge of the output capacitor
 SPINES = {"VSS": 0.6, "VDD": 1.4}
@@ -300,13 +311,33 @@ def buried(members, generated):
         top.shapes(layout.layer(32, 0)).insert(own)
 
 
-# place each row's devices along x, the first row of an axis before the rows that share it
-order = sorted(ROWS, key=lambda row: any(isinstance(x, str) for _, x in row[1]))
-for name, parts, below, above in order:
+def place_logic(x):
+    """Each PMOS over its NMOS; a short NMOS under a long PMOS lines up with its drain."""
+    for pmos, nmos in LOGIC:
+        for entry in (pmos, nmos):
+            entry["inst"] = place(top, entry["cell"], entry["params"], x, 0.0)
+            entry["extra"] = []
+        right = [max(box.right for box in boxes(entry["inst"], "Activ")) for entry in (pmos, nmos)]
+        if right[1] < right[0] - 1.0:
+            move([nmos], right[0] - right[1], 0.0)
+        x = max(right) + pmos["space"]
+    for row, net, cell in ((LOGIC_ROWS["p"], "VDD", "ntap1"), (LOGIC_ROWS["n"], "VSS", "ptap1")):
+        row.insert(0, tap(cell, net, "up" if net == "VDD" else "down"))
+        row[0]["inst"] = place(top, cell, {"w": "1u", "l": "1u"}, LOGIC_X - 1.6, 0.0)
+        row.append(tap(cell, net, "up" if net == "VDD" else "down"))
+        row[-1]["inst"] = place(top, cell, {"w": "1u", "l": "1u"}, x, 0.0)
+
+
+# place each row's devices along x; rows on the OTA's axis are moved onto it
+LOGIC_ROWS = {"p": ROWS[1][1][0][0], "n": ROWS[0][1][0][0]}
+place_logic(LOGIC_X)
+for name, parts, below, above in ROWS:
     for entries, x in parts:
-        if isinstance(x, str):
+        if x is None:
+            continue
+        if x == "axis":
             place_row(name, entries, 0.0)
-            offset = marks[(x, "axis")] - marks[(name, "axis")]
+            offset = AXIS - marks[(name, "axis")]
             move(entries, offset, 0.0)
             for key in [key for key in marks if key[0] == name]:
                 marks[key] += offset
@@ -385,21 +416,28 @@ def connect(entry, below, above):
         y_pad = max(box.top for box in active) + GATE_PAD
     else:
         y_pad = min(box.bottom for box in active) - GATE_PAD
+    if isinstance(entry["gate_at"], float):
+        x_gate = gates[-1].right + entry["gate_at"]
+    else:
+        x_gate = gates[entry["gate_at"] if entry["gate_at"] is not None else len(gates) // 2].center().x
     for gate in gates:
         end = gate.top if entry["gate_side"] == "up" else gate.bottom
         rect(top, "GatPoly", gate.left, end, gate.right, y_pad)
-        via(top, gate.center().x, y_pad, "GatPoly", "Metal1")
+        via(top, gate.center().x if len(gates) > 1 else x_gate, y_pad, "GatPoly", "Metal1")
     if len(gates) > 1:
         left, right = gates[0].center().x, gates[-1].center().x
         rect(top, "GatPoly", left - 0.15, y_pad - 0.15, right + 0.15, y_pad + 0.15)
         rect(top, "Metal1", left - 0.13, y_pad - 0.08, right + 0.13, y_pad + 0.08)
-    pick = entry["gate_at"] if entry["gate_at"] is not None else len(gates) // 2
-    x_gate = gates[pick].center().x
     net, channel = entry["gate"], side[entry["gate_side"]]
     y_track = channels[channel][net]
-    wire(top, "Metal1", [(x_gate, y_pad), (x_gate, y_track)], STUB_WIDTH)
-    via(top, x_gate, y_track, "Metal1", "Metal2")
-    reach.setdefault((channel, net), []).append(x_gate)
+    near = [x for x in gate_vias.get((channel, net), []) if abs(x - x_gate) < 0.5]
+    if near:
+        wire(top, "Metal1", [(x_gate, y_pad), (x_gate, y_track), (near[0], y_track)], STUB_WIDTH)
+    else:
+        wire(top, "Metal1", [(x_gate, y_pad), (x_gate, y_track)], STUB_WIDTH)
+        via(top, x_gate, y_track, "Metal1", "Metal2")
+        gate_vias.setdefault((channel, net), []).append(x_gate)
+        reach.setdefault((channel, net), []).append(x_gate)
 
     # well taps over source strips, joined to them on Metal1
     net = entry["source"]
@@ -446,11 +484,17 @@ for net, x in SPINES.items():
     wire(top, "Metal4", [(x, min(ys)), (x, max(ys))], RISER_WIDTH)
 
 # bias and signal nets that join two channels
-riser("vbp", "bottom", 17.0, "bias", 17.0)
-riser("vbnc", "bottom", 18.2, "bias", 18.2)
+# vbp and vbnc climb where the long xslow1p and xbiascasp leave the channels empty
+riser("vbp", "bottom", 6.0, "bias", 6.0)
+riser("vbnc", "bottom", 7.0, "bias", 7.0)
 riser("VINT", "bias", marks[("one", "vint")] - 0.4, "plate", marks[("switch", "vint")],
-      y_jog=channels["logic"]["slow_inv"])
+      y_jog=channels["logic"]["park"])
 riser("COL", "tail", marks[("three", "col")], "plate", marks[("switch", "col")], y_jog=row_y["two"] - 1.2)
+
+# the logic's outputs climb to the switches' gates
+x_out = max(box.right for pmos, _ in LOGIC for box in boxes(pmos["inst"], "Activ")) + 2.5
+for index, net in enumerate(["short", "park", "connect", "connect_n"]):
+    riser(net, "logic_mid", x_out + 0.8 * index, "logic", x_out + 0.8 * index)
 
 # Cf: a 4 x 4 array whose units are all wired alike. Each unit's top plate (COL) drops on a
 # TopMetal1 tab to the bus below its row, and its bottom plate (plate) on a Metal5 tab to
@@ -515,7 +559,7 @@ for (channel, net), xs in reach.items():
 PORTS = {
     "VDD": ("bottom", 3.0), "VSS": ("tail", 3.0), "IBIAS": ("bias", None), "VCOL": ("tail", None),
     "VCOLP": ("plate", None), "VTOP": ("plate", None), "COL": ("plate", None),
-    "VINT": ("plate", None), "PRE": ("logic", None), "RST": ("logic", None), "FLIP": ("logic", None),
+    "VINT": ("plate", None), "PRE": ("logic", None), "RST": ("logic", None), "FLIP": ("logic_mid", None),
 }
 for net, (channel, x) in PORTS.items():
     if x is None:
