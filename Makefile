@@ -69,11 +69,13 @@ plots:
 		build/signoff/cedmaccolumn.sim.column/spice doc/plots/column_tt_pattern1.png \
 		--title "column bench, pattern 1, tt, schematic (tools/plot_column.py)"
 
-# pictures of the drawn blocks
+# pictures of the drawn blocks, 1000 pixels wide unless given here
+PLOT_WIDTH_integrator := 700
 layout-plots: $(GDS)
-	@set -e; for block in $(DRAWN); do \
-		KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -rd gds=build/gds/$$block.gds \
-			-rd png=doc/plots/$${block}_layout.png -r tools/layout_png.py; done
+	@set -e; $(foreach block,$(DRAWN), \
+		KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -rd gds=build/gds/$(block).gds \
+			-rd png=doc/plots/$(block)_layout.png -rd width=$(or $(PLOT_WIDTH_$(block)),1000) \
+			-r tools/layout_png.py;)
 
 # the real-number model is not built yet (signoff/pending)
 model:

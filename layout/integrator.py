@@ -30,16 +30,16 @@ gate_vias = {}          # (channel, net): x of every Metal1 to Metal2 via on its
 
 
 def mos(name, model, w, l, ng, drain, gate, source, bulk, sd="up", gate_side="down", turn=(),
-        gate_at=None, taps_above=(), space=SPACE):
+        gate_at=None, taps_above=()):
     """A device as in the netlist; turn lists the nets whose stubs leave on the other side."""
     return {"name": name, "cell": model, "params": {"w": w, "l": l, "ng": ng},
             "drain": drain, "gate": gate, "source": source, "well": bulk if model == "pmos" else None,
             "sd": sd, "gate_side": gate_side, "turn": turn, "gate_at": gate_at,
-            "taps_above": taps_above, "space": space}
+            "taps_above": taps_above}
 
 
 def tap(cell, net, side):
-    return {"cell": cell, "net": net, "sd": side, "well": net if cell == "ntap1" else None, "space": SPACE}
+    return {"cell": cell, "net": net, "sd": side, "well": net if cell == "ntap1" else None}
 
 
 def gap(width, name=None):
@@ -86,6 +86,8 @@ LOGIC = [
      mos("xconnn", "nmos", "1u", "0.13u", 1, "connect", "connect_n", "VSS", "VSS", **LOGIC_N)),
 ]
 LOGIC_X = 4.0
+LOGIC_PMOS = [pmos for pmos, _ in LOGIC]
+LOGIC_NMOS = [nmos for _, nmos in LOGIC]
 
 # switches below Cf, sources and drains up to channel A, gates down to channel B
 ROW_SWITCH = [
@@ -200,11 +202,12 @@ CHANNELS = {
 }
 
 
-# rows from the bottom up: name, parts (entries, left edge or the row whose axis it shares),
-# channel below and channel above
+# Rows from the bottom up: name, parts, channel below and channel above. Each part is a
+# list of entries and its left edge, or "axis" to centre it on the OTA's axis, or None
+# for the logic, which is placed column by column.
 ROWS = [
-    ("logic_n", [([nmos for _, nmos in LOGIC], None)], "logic_low", "logic_mid"),
-    ("logic_p", [([pmos for pmos, _ in LOGIC], None)], "logic_mid", "bottom"),
+    ("logic_n", [(LOGIC_NMOS, None)], "logic_low", "logic_mid"),
+    ("logic_p", [(LOGIC_PMOS, None)], "logic_mid", "bottom"),
     ("four", [(ROW_FOUR, 20.0)], "bottom", "tail"),
     ("three", [(ROW_THREE, "axis")], "tail", "fold"),
     ("two", [(ROW_BIAS, 2.5), (ROW_TWO, "axis")], "fold", "bias"),
@@ -218,17 +221,15 @@ SPINES = {"VSS": 0.6, "VDD": 1.4}
 
 
 def place_row(row, entries, x):
-    space = 0.0
     for entry in entries:
         if "gap" in entry:
             if entry["name"]:
-                marks[(row, entry["name"])] = x - space + (entry["gap"] + space) / 2
+                marks[(row, entry["name"])] = x - SPACE + (entry["gap"] + SPACE) / 2
             x += entry["gap"]
             continue
-        space = entry["space"]
         if "net" in entry:
             entry["inst"] = place(top, entry["cell"], {"w": "1u", "l": "1u"}, x, 0.0)
-            x += 1.0 + space
+            x += 1.0 + SPACE
             continue
         instance = place(top, entry["cell"], entry["params"], x, 0.0)
         entry["inst"] = instance
@@ -238,7 +239,7 @@ def place_row(row, entries, x):
         for index in entry["taps_above"]:
             x_tap = strips[index].center().x - 0.5
             entry["extra"].append(place(top, "ntap1", {"w": "1u", "l": "1u"}, x_tap, active + 0.6))
-        x = max(box.right for box in boxes(instance, "Activ")) + space
+        x = max(box.right for box in boxes(instance, "Activ")) + SPACE
 
 
 def instances(entries):
@@ -320,8 +321,8 @@ def place_logic(x):
         right = [max(box.right for box in boxes(entry["inst"], "Activ")) for entry in (pmos, nmos)]
         if right[1] < right[0] - 1.0:
             move([nmos], right[0] - right[1], 0.0)
-        x = max(right) + pmos["space"]
-    for row, net, cell in ((LOGIC_ROWS["p"], "VDD", "ntap1"), (LOGIC_ROWS["n"], "VSS", "ptap1")):
+        x = max(right) + SPACE
+    for row, net, cell in ((LOGIC_PMOS, "VDD", "ntap1"), (LOGIC_NMOS, "VSS", "ptap1")):
         row.insert(0, tap(cell, net, "up" if net == "VDD" else "down"))
         row[0]["inst"] = place(top, cell, {"w": "1u", "l": "1u"}, LOGIC_X - 1.6, 0.0)
         row.append(tap(cell, net, "up" if net == "VDD" else "down"))
@@ -329,7 +330,6 @@ def place_logic(x):
 
 
 # place each row's devices along x; rows on the OTA's axis are moved onto it
-LOGIC_ROWS = {"p": ROWS[1][1][0][0], "n": ROWS[0][1][0][0]}
 place_logic(LOGIC_X)
 for name, parts, below, above in ROWS:
     for entries, x in parts:
@@ -365,7 +365,7 @@ for name, parts, below, above in ROWS:
     move(entries, 0.0, y + ROW_MARGIN)
     row_y[name] = y + ROW_MARGIN
     y = active_top(entries) + ROW_MARGIN
-y_top = track_ys("plate", y)
+track_ys("plate", y)
 
 
 def stub(x, y_from, net, channel):
@@ -409,7 +409,6 @@ def connect(entry, below, above):
         stub(strip.center().x, y_land, net, side[way])
 
     # gate bar with a contact on every finger
-    net = entry["gate"]
     gates = boxes(instance, "GatPoly")
     active = boxes(instance, "Activ")
     if entry["gate_side"] == "up":
@@ -440,7 +439,6 @@ def connect(entry, below, above):
         reach.setdefault((channel, net), []).append(x_gate)
 
     # well taps over source strips, joined to them on Metal1
-    net = entry["source"]
     for tap_instance in entry["extra"]:
         tap_box = boxes(tap_instance, "Metal1")[0]
         strip = min(strips, key=lambda box: abs(box.center().x - tap_box.center().x))
@@ -483,8 +481,8 @@ for net, x in SPINES.items():
         reach.setdefault((name, net), []).append(x)
     wire(top, "Metal4", [(x, min(ys)), (x, max(ys))], RISER_WIDTH)
 
-# bias and signal nets that join two channels
-# vbp and vbnc climb where the long xslow1p and xbiascasp leave the channels empty
+# Bias and signal nets that join two channels. vbp and vbnc climb where the long xslow1p
+# and xbiascasp leave their channels empty.
 riser("vbp", "bottom", 6.0, "bias", 6.0)
 riser("vbnc", "bottom", 7.0, "bias", 7.0)
 riser("VINT", "bias", marks[("one", "vint")] - 0.4, "plate", marks[("switch", "vint")],
@@ -521,13 +519,14 @@ y_last = y_array + 3 * ROW_PITCH
 rect(top, "TopMetal1", x_middle - 0.9, y_array - 3.32, x_middle + 0.9, y_last - 1.32)
 rect(top, "Metal5", x_middle - 1.0, y_array - 5.6, x_middle + 1.0, y_last - 3.6)
 
+
 def drop(x, y, upper):
     """A wide stack from Metal3 up, onto a track through one Via2."""
     via(top, x, y, "Metal3", upper, 2, 2)
     via(top, x, y, "Metal2", "Metal3")
 
 
-# drops from the lowest buses onto channel A
+# drops from the lowest buses onto the channel under the array
 y_col, y_plate = channels["plate"]["COL"], channels["plate"]["plate"]
 rect(top, "TopMetal1", x_col - 0.9, y_col, x_col + 0.9, y_array - 2.0)
 drop(x_col, y_col, "TopMetal1")
