@@ -47,7 +47,9 @@ xtopl top_left mirror VDD VDD sg13_lv_pmos w=8u l=0.35u ng=2 as=2.72p ad=1.36p p
 xtopr top_right mirror VDD VDD sg13_lv_pmos w=8u l=0.35u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
 
 * cascode booster
-xbsttail boost_tail vbp VDD VDD sg13_lv_pmos w=2u l=2u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u
+* 4u/2u, 2 uA: its output slews the cascode gate through every large step, and at 1 uA the
+* hold node took 37 ns to settle at slow on the extracted layout
+xbsttail boost_tail vbp VDD VDD sg13_lv_pmos w=4u l=2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
 * bulk on VDD: the higher Vt lifts the booster output to the cascode gate level
 xbstref boost_load fold_ref boost_tail VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbstin boost fold_right boost_tail VDD sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

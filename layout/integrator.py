@@ -122,7 +122,7 @@ ROW_ONE = [
 ]
 
 # Bias mirrors on the left, OTA NMOS cascodes and the whole booster on the right, gates up.
-# The booster runs on 0.5 uA a branch, so a few fF on its nodes slow the main loop's
+# The booster runs on 1 uA a branch, so a few fF on its nodes slow the main loop's
 # settling. All of it therefore sits beside the right cascode, on the lowest tracks above.
 BIAS_N = {"sd": "up", "gate_side": "up", "turn": ("VSS", "fold_left", "fold_right")}
 BOOST_P = {"sd": "up", "gate_side": "up", "turn": ("VDD",)}
@@ -147,7 +147,7 @@ ROW_TWO = [
     mos("xbstin", "pmos", "1u", "0.5u", 1, "boost", "fold_right", "boost_tail", "VDD", sd="up",
         gate_side="down"),
     mos("xbstref", "pmos", "1u", "0.5u", 1, "boost_load", "fold_ref", "boost_tail", "VDD", **BOOST_P),
-    mos("xbsttail", "pmos", "2u", "2u", 2, "boost_tail", "vbp", "VDD", "VDD", **BOOST_P),
+    mos("xbsttail", "pmos", "4u", "2u", 4, "boost_tail", "vbp", "VDD", "VDD", **BOOST_P),
     tap("ntap1", "VDD", "down"),
 ]
 
