@@ -199,5 +199,68 @@ class Column(unittest.TestCase):
             self.assertNotEqual(run.returncode, 0)
 
 
+def plane_log(extra_a=None, reverse=False):
+    """The pixel case file's plane with extra current at chosen (weight, drop) points, optionally renumbered backwards."""
+    figures = measure.read_figures(os.path.join(ROOT, "tests", "cases", "pixel_plane.log"))
+    points = measure.plane_points(figures)
+    if reverse:
+        points = points[::-1]
+    lines = []
+    for index, (weight, drop, current) in enumerate(points):
+        current += (extra_a or {}).get((weight, drop), 0.0)
+        lines += [f"weight_{index} = {weight:.6e}", f"drop_{index} = {drop:.6f}", f"current_{index} = {current:.9e}"]
+    return "\n".join(lines) + "\n"
+
+
+class Pixel(unittest.TestCase):
+    def test_known_plane(self):
+        # 0.8 G d on 100 mV of dark, and 26.4 nA (0.5 %FS) more at 4 uS and 0.2 V
+        result = measure.pixel(measure.read_figures(os.path.join(ROOT, "tests", "cases", "pixel_plane.log")))
+        self.assertAlmostEqual(result["gain_pct"], 82.011429, places=5)
+        self.assertAlmostEqual(result["product_err_max_pct"], 0.238062, places=5)
+        self.assertAlmostEqual(result["lin_err_max_pct"], 0.952248, places=5)
+        self.assertAlmostEqual(result["worst_err_pct"], 0.952248, places=5)
+        self.assertEqual((result["worst_weight_us"], result["worst_drop_v"]), (4.0, 0.2))
+        self.assertAlmostEqual(result["gain_pct_1u0"], 80.0, places=9)
+        self.assertAlmostEqual(result["gain_pct_4u0"], 82.64, places=9)
+        self.assertAlmostEqual(result["dark_v0_mv_2u0"], 100.0, places=9)
+
+    def test_point_order(self):
+        forward = measure.pixel(measure.parse_figures(plane_log()))
+        backward = measure.pixel(measure.parse_figures(plane_log(reverse=True)))
+        for name in ("gain_pct", "lin_err_max_pct", "worst_weight_us", "worst_drop_v"):
+            self.assertAlmostEqual(forward[name], backward[name], places=6)
+
+    def test_worst_of_unequal_errors(self):
+        # the larger of two errors of opposite sign wins, whichever point carries it
+        for big, small in (((1e-6, 0.1), (2e-6, 0.2)), ((2e-6, 0.2), (1e-6, 0.1))):
+            for reverse in (False, True):
+                text = plane_log({big: -52.8e-9, small: 26.4e-9, (4e-6, 0.2): -26.4e-9}, reverse)
+                result = measure.pixel(measure.parse_figures(text))
+                self.assertEqual((result["worst_weight_us"] * 1e-6, result["worst_drop_v"]), big)
+                self.assertLess(result["worst_err_pct"], -3.0)
+                self.assertAlmostEqual(result["lin_err_max_pct"], -result["worst_err_pct"], places=12)
+
+    def test_missing_and_garbled_fail(self):
+        text = plane_log()
+        one_weight = "\n".join(text.splitlines()[:9])
+        for broken in (text.replace("current_4 =", "curent_4 ="),
+                       text.replace("current_4 = 3.6", "current_4 = x3.6"),
+                       text.replace("drop_3 = 0.000000", "drop_3 = 0.050000"),
+                       one_weight,
+                       ""):
+            with self.assertRaises(measure.MeasureError):
+                measure.pixel(measure.parse_figures(broken))
+
+    def test_command_line(self):
+        tool = os.path.join(ROOT, "tools", "measure.py")
+        case = os.path.join(ROOT, "tests", "cases", "pixel_plane.log")
+        run = subprocess.run([sys.executable, tool, "pixel", case], capture_output=True, text=True)
+        self.assertEqual(run.returncode, 0, run.stderr)
+        self.assertAlmostEqual(measure.need(measure.parse_figures(run.stdout), "lin_err_max_pct"), 0.952248, places=4)
+        run = subprocess.run([sys.executable, tool, "pixel", case, case], capture_output=True, text=True)
+        self.assertNotEqual(run.returncode, 0)
+
+
 if __name__ == "__main__":
     unittest.main()

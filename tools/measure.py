@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Arithmetic on bench figures: column-sum gain fit, trim code decoding, residual checks.
+"""Arithmetic on bench figures: column-sum gain fit, trim code decoding, residual checks, pixel linearity.
 
 The benches print raw .meas results as 'name = number' lines. This module reads them
 from a bench log and prints the derived figures in the same form.
@@ -162,6 +162,78 @@ def column(runs):
     return result
 
 
+POINT = re.compile(r"^(weight|drop|current)_(\d+)$")
+DARK_DROP_V = 1e-3
+
+
+def plane_points(figures):
+    """The pixel bench's points as (weight, drop, current), each from its own three figures."""
+    indices = {}
+    for name in figures:
+        match = POINT.match(name)
+        if match:
+            indices.setdefault(int(match.group(2)), set()).add(match.group(1))
+    if not indices:
+        raise MeasureError("no pixel points in the log")
+    points = []
+    for index in sorted(indices):
+        points.append(tuple(need(figures, f"{kind}_{index}") for kind in ("weight", "drop", "current")))
+    return points
+
+
+def weight_label(weight_s):
+    """A weight as a name part, 1.5 uS as 1u5."""
+    tenths = round(weight_s * 1e7)
+    return f"{tenths // 10}u{tenths % 10}"
+
+
+def pixel(figures):
+    """One gain over the weight and drop plane, and the worst product error after it.
+
+    The product at each point is the pixel current less the dark current at the same weight,
+    because the trim removes the dark part. The worst error is given for one pixel and for a
+    column of four pixels at that point, the sum that the column's budget is written for.
+    """
+    by_weight = {}
+    for weight, drop, current in plane_points(figures):
+        if weight <= 0:
+            raise MeasureError(f"weight {weight:g} is not positive")
+        by_weight.setdefault(weight, []).append((drop, current))
+    if len(by_weight) < 2:
+        raise MeasureError("the plane needs at least two weights")
+
+    result = {}
+    measured, ideal, where = [], [], []
+    for weight in sorted(by_weight):
+        points = by_weight[weight]
+        dark_drop, dark_current = min(points, key=lambda point: abs(point[0]))
+        if abs(dark_drop) > DARK_DROP_V:
+            raise MeasureError(f"no dark point at {weight:g} S")
+        lit = [(drop, current) for drop, current in points if abs(drop - dark_drop) > DARK_DROP_V]
+        if not lit:
+            raise MeasureError(f"no lit point at {weight:g} S")
+        products = [current - dark_current for _, current in lit]
+        ideals = [weight * (drop - dark_drop) for drop, _ in lit]
+        label = weight_label(weight)
+        result[f"dark_v0_mv_{label}"] = dark_current / weight * 1e3
+        result[f"gain_pct_{label}"] = fit_gain(products, ideals) * 100
+        measured += products
+        ideal += ideals
+        where += [(weight, drop - dark_drop) for drop, _ in lit]
+
+    gain = fit_gain(measured, ideal)
+    errors = errors_pct(measured, ideal, gain)
+    worst_error = worst(errors)
+    worst_weight, worst_drop = where[errors.index(worst_error)]
+    result["gain_pct"] = gain * 100
+    result["product_err_max_pct"] = abs(worst_error)
+    result["lin_err_max_pct"] = abs(worst_error) * PIXELS
+    result["worst_err_pct"] = worst_error * PIXELS
+    result["worst_weight_us"] = worst_weight * 1e6
+    result["worst_drop_v"] = worst_drop
+    return result
+
+
 def read_figures(path):
     with open(path) as handle:
         return parse_figures(handle.read())
@@ -174,17 +246,19 @@ def print_figures(derived):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=("column", "cal"))
+    parser.add_argument("kind", choices=("column", "cal", "pixel"))
     parser.add_argument("logs", nargs="+", help="bench logs with the raw figures (column: one for each pattern)")
     args = parser.parse_args(argv)
     try:
         runs = [read_figures(path) for path in args.logs]
         if args.kind == "column":
             derived = column(runs)
-        elif len(runs) == 1:
-            derived = calibration(runs[0])
+        elif len(runs) != 1:
+            raise MeasureError(f"a {args.kind} bench is read from one log")
+        elif args.kind == "pixel":
+            derived = pixel(runs[0])
         else:
-            raise MeasureError("a calibration is read from one log")
+            derived = calibration(runs[0])
     except (OSError, MeasureError) as failure:
         print(f"measure: {failure}", file=sys.stderr)
         return 1
