@@ -2,7 +2,7 @@ trim DAC transfer over all 64 codes
 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
-vrstsrc vrstsrc 0 {vdd-0.45}
+vrstsrc vrstsrc 0 {vdd-0.50}
 rrst vrstsrc vrst 1k
 
 * column held at VCOL through the reference source resistance

@@ -15,7 +15,7 @@ vvcolp vcolp_src 0 0.35
 rvcolp vcolp_src vcolp 1k
 vvtop vtop_src 0 0.8
 rvtop vtop_src vtop 1k
-vvrst vrst_src 0 {vdd-0.45}
+vvrst vrst_src 0 {vdd-0.50}
 rvrst vrst_src vrst 1k
 
 * bias current from a PMOS mirror

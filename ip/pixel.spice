@@ -6,8 +6,8 @@ xreset PD PRST_N VRST VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=
 * 0.5u/0.13u: PD settles to VRST well inside one 100 ns cycle
 
 * multiplier
-xmultiply D PD S S sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 2u/1u: weak inversion at 0.1 to 1.5 uA, so V0 is about 0.1 V at tt and gm/G stays near 3
+xmultiply D PD S S sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* 8u/0.5u: W/L of 16 keeps it at most in moderate inversion up to 2.7 uA, so Vsg moves little with the weight
 * own n-well on S: no body effect, so the drop reaches the weight one to one
 
 * select

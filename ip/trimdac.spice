@@ -4,12 +4,12 @@
 * pixel replica: sets the unit current
 xrdeg VDD SREP VSS rppd w=0.5u l=80u b=0
 * 41.7 kOhm = 1/(24 uS): four 6 uS weights, so the range follows the worst dark current
-xreplica NREF VRST SREP SREP sg13_lv_pmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u
-* 8u/1u: four pixel multipliers at the same current density
+xreplica NREF VRST SREP SREP sg13_lv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+* 32u/0.5u: four pixel multipliers at the same current density
 
 * cascode bias branch
 xcdeg VDD SCAS VSS rppd w=0.5u l=160u b=0
-xcreplica NCAS VRST SCAS SCAS sg13_lv_pmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xcreplica NCAS VRST SCAS SCAS sg13_lv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 * half the replica current into the cascode bias diode
 xcasbias NCAS NCAS VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 1u/4u: about 100 times the cascode current density, so VCAS sits about 4 nUt (0.12 to 0.18 V) above a cascode's Vgs and the sinks keep saturation with COL at 0.35 V
