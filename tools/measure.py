@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Arithmetic on bench figures: column-sum gain fit, trim code decoding, residual checks, pixel linearity.
+"""Arithmetic on bench figures: column-sum gain fit, trim code decoding, residual checks, pixel linearity,
+and the code of a calibration straight after power-up against a late one.
 
 The benches print raw .meas results as 'name = number' lines. This module reads them
 from a bench log and prints the derived figures in the same form.
@@ -234,6 +235,20 @@ def pixel(figures):
     return result
 
 
+def powerup(figures):
+    """Codes and flags of the calibration straight after power-up and of the late one, and their difference."""
+    high = need(figures, "vddd")
+    result = {}
+    codes = []
+    for run in ("first", "second"):
+        codes.append(decode_code([need(figures, f"{run}_trim{k}") for k in range(TRIM_BITS)], high))
+        result[f"code_{run}"] = codes[-1]
+        result[f"cal_err_{run}"] = int(need(figures, f"{run}_cal_err") > high / 2)
+    result["code_diff"] = abs(codes[0] - codes[1])
+    result["nref_above_mv"] = (need(figures, "nref_cal") - need(figures, "nref_cal2")) * 1e3
+    return result
+
+
 def read_figures(path):
     with open(path) as handle:
         return parse_figures(handle.read())
@@ -246,7 +261,7 @@ def print_figures(derived):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=("column", "cal", "pixel"))
+    parser.add_argument("kind", choices=("column", "cal", "pixel", "powerup"))
     parser.add_argument("logs", nargs="+", help="bench logs with the raw figures (column: one for each pattern)")
     args = parser.parse_args(argv)
     try:
@@ -257,6 +272,8 @@ def main(argv=None):
             raise MeasureError(f"a {args.kind} bench is read from one log")
         elif args.kind == "pixel":
             derived = pixel(runs[0])
+        elif args.kind == "powerup":
+            derived = powerup(runs[0])
         else:
             derived = calibration(runs[0])
     except (OSError, MeasureError) as failure:

@@ -1,0 +1,97 @@
+Power-up and the first calibration
+==================================
+
+The trim DAC takes its unit current from a replica of four pixel multipliers, whose gate is
+on VRST, and mirrors it into 48 reference units and the bit sinks. All those sink gates sit
+on one node (NREF, about 30 pF), so the DAC's LSB is only right once NREF has settled. A
+calibration started before that trims against a wrong LSB, and nothing in the logic can
+tell. The power-up bench measures how soon CAL may come.
+
+The power-up bench
+------------------
+
+``bench/powerup.sp`` holds the whole column as the cal bench does, with the pattern 2
+weights at their nominal values, dark photodiodes and nominal devices. Every source starts
+at zero, so the transient starts from the all-zero state. The ramps follow the order in
+which the chip brings them up:
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - ramp
+   * - VDD, VDDD
+     - 0 to their level in 2 us, from time zero
+   * - VCOL, VCOLP, VTOP, VRST, IBIAS
+     - 0 to their level in 1 us, once the supplies are up, each through its 1 kOhm or the
+       PMOS bias mirror as in the other benches
+   * - CLK
+     - starts when the supplies are up
+   * - RST_N
+     - released 0.3 us after the supplies are up
+   * - CAL
+     - cal_delay after the supplies are up (2 us), and again 15 us later, after the first
+       calibration has ended
+
+The bench prints the codes of both calibrations, their CAL_ERR flags, NREF at the first CAL
+less NREF at the second (nref_above_mv), and code_diff, the difference of the two codes.
+The row powerup holds code_diff to 1 at slow and fast. A run at slow takes about 10 CPU
+minutes. Other delays run with ``--at cal_delay=...``.
+
+What the reference does
+-----------------------
+
+NREF does not creep up from the replica's 2.5 uA as we expected. While VRST is still low
+the replica's gate is far below its source, so the replica runs several times its final
+current, limited only by its 41.7 kOhm degeneration. NREF therefore charges during the
+reference ramp and overshoots. It then falls back through the sinks themselves, which carry
+several times their final current while NREF is high, so the tail is short.
+
+.. list-table:: Power-up bench at slow, schematic
+   :header-rows: 1
+
+   * - CAL delay
+     - NREF at CAL, above final
+     - codes
+     - code_diff
+   * - 0.4 us
+     - (run stalled, see below)
+     -
+     -
+   * - 0.6 us
+     - 107 mV
+     - 34, 34
+     - 0
+   * - 1 us
+     - 64 mV
+     - 34, 34
+     - 0
+   * - 2 us
+     - 14 mV
+     - 34, 34
+     - 0
+   * - 4 us
+     - 0.7 mV
+     - 34, 34
+     - 0
+
+Even at 0.6 us, with the DAC running several LSB high at CAL, the code comes out the same,
+because the first search frame starts 1.5 us after CAL and the fine bits come last. CAL
+cannot come much earlier than 0.6 us anyway, because RST_N is released 0.3 us after the
+supplies and CAL passes a two-stage synchroniser. We state 2 us from the supplies reaching
+their level to CAL, with the references up within 1 us of the supplies, which is more than
+three times the shortest delay that was run at slow.
+
+The runs were made with ``signoff sim signoff/cedmaccolumn.toml powerup --corner slow --at
+cal_delay=...``, on the design with the 8u/0.5u multiplier and VRST at VDD - 0.50 V.
+
+What is open
+------------
+
+At fast the transient never gets past the supply ramp, because a floating photodiode node
+sticks at a step in the kit junction's model (see the failure note on the power-up stall).
+The row is therefore unmet at fast and listed as open. At fast the replica runs more than
+twice the current of slow, so we expect NREF to settle sooner there, but no run shows it.
+
+Only the order above was run. If VRST came up together with the supplies, the replica would
+charge NREF on its final current alone, and the delay would have to be measured again.
