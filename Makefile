@@ -12,6 +12,7 @@ KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 RTL := rtl/trim_sar.sv rtl/trim_sar_cosim.sv
 COSIM := build/rtl/trim_sar_cosim.vvp
 WEIGHT := build/models/weight.osdi
+JUNCTION := build/models/junction.osdi
 
 # drawn blocks, each with layout/NAME.py and signoff/NAME.toml
 DRAWN := sampler integrator
@@ -21,13 +22,13 @@ GDS := $(DRAWN:%=build/gds/%.gds)
 
 all: build
 
-build: $(COSIM) $(WEIGHT) $(GDS)
+build: $(COSIM) $(WEIGHT) $(JUNCTION) $(GDS)
 
 $(COSIM): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
 
-$(WEIGHT): bench/models/weight.va
+build/models/%.osdi: bench/models/%.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 

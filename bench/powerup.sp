@@ -74,9 +74,6 @@ xloaderr load_err cal_err vddd 0 sg13g2_inv_1
 * floating hold and comparator nodes get a DC path, under 1 pA
 .option rshunt=1e12
 
-* 0.1 fF on every node. Without it the transient stalls in steps of 0.1 ps when the supply
-* passes 0.18 V, at the photodiode nodes with the multiplier's gate on them.
-.option cshunt=1e-16
 .ic v(xcol.xcomparator.state)=0
 
 .control

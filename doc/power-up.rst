@@ -35,7 +35,7 @@ which the chip brings them up:
 
 The bench prints the codes of both calibrations, their CAL_ERR flags, NREF at the first CAL
 less NREF at the second (nref_above_mv), and code_diff, the difference of the two codes.
-The row powerup holds code_diff to 1 at slow and fast. A run at slow takes about 10 CPU
+The row powerup holds code_diff to 1 at slow and fast. A run at slow takes about 8 CPU
 minutes. Other delays run with ``--at cal_delay=...``.
 
 What the reference does
@@ -85,13 +85,19 @@ three times the shortest delay that was run at slow.
 The runs were made with ``signoff sim signoff/cedmaccolumn.toml powerup --corner slow --at
 cal_delay=...``, on the design with the 8u/0.5u multiplier and VRST at VDD - 0.50 V.
 
-What is open
-------------
+At fast
+-------
 
-At fast the transient never gets past the supply ramp, because a floating photodiode node
-sticks at a step in the kit junction's model (see the failure note on the power-up stall).
-The row is therefore unmet at fast and listed as open. At fast the replica runs more than
-twice the current of slow, so we expect NREF to settle sooner there, but no run shows it.
+The first runs at fast never got past the supply ramp, because a floating photodiode node
+stuck at a step in the kit junction's model (see the failure note on the power-up stall).
+With the photodiode's junction taken from the bench's own junction model, fast runs: both
+calibrations end at code 29 with the CAL 2 us after the supplies, and NREF is 11 mV above
+its final value at that CAL (`signoff sim signoff/cedmaccolumn.toml powerup --corner
+fast,slow`, integrator and sampler extracted). At slow the same run gave 34 and 34 with
+NREF 14 mV high. Only the 2 us delay was run at fast.
+
+What was not run
+----------------
 
 Only the order above was run. If VRST came up together with the supplies, the replica would
 charge NREF on its final current alone, and the delay would have to be measured again.

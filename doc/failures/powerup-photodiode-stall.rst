@@ -23,7 +23,10 @@ out, the same deck runs. The first 2u/1u multiplier coupled less onto PD and got
 
 Fix
 ---
-The power-up bench keeps cshunt at 0.1 fF, which runs at slow. The fast corner is listed as
-open. A photodiode bench model whose junction has no step at 3 n Vt would fix it, and would
-also remove a leakage of about 0.2 nA per photodiode at 85 C that droops a dark PD by a few
-millivolts per microsecond in every bench at fast.
+The photodiode bench model now takes its junction from bench/models/junction.va, an
+OpenVAF model with the kit's area and perimeter depletion charge and forward diode
+(darea and dperim) and no breakdown branch. The power-up bench then runs at slow and at
+fast without cshunt (code 34 and 34 at slow, 29 and 29 at fast, schematic with the
+integrator and sampler extracted, `signoff sim signoff/cedmaccolumn.toml powerup --corner
+fast,slow`). The leakage of about 0.2 nA per photodiode at 85 C, which came from the same
+branch, is gone from every bench.
