@@ -29,6 +29,11 @@ xpd2 pd2 0 photodiode
 xpd3 pd3 0 photodiode
 xpd4 pd4 0 photodiode
 
+* Tolerance of these long transients: 1e-3 instead of the configuration's 1e-4 runs them
+* about 1.6 times faster, and moved no row's figure by a tenth of its margin (see the note
+* on simulator settings).
+.option reltol=1e-3
+
 .control
 set num_threads=1
 * Newton and gmin stepping alone do not always find the operating point with the latches and

@@ -76,6 +76,11 @@ xloaderr load_err cal_err vddd 0 sg13g2_inv_1
 
 .ic v(xcol.xcomparator.state)=0
 
+* Tolerance of these long transients: 1e-3 instead of the configuration's 1e-4 runs them
+* about 1.6 times faster, and moved no row's figure by a tenth of its margin (see the note
+* on simulator settings).
+.option reltol=1e-3
+
 .control
 set num_threads=1
 save v(vddd) v(cal) v(cal_done) v(cal_err) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(xcol.xtrim.nref)

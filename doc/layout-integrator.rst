@@ -164,6 +164,14 @@ with Cf's 10.56 pF. Most of it is the fringe of the units' top plates to their b
 plates. The kit's cap_cmim model has a perimeter term of its own, and we have not
 checked how much of the two overlaps.
 
+The booster's tail was then doubled to 2 uA (4u/2u in four fingers), in the netlist and
+the script together, because its output slews the cascode's gate through every large step.
+Settling at slow went from 37.2 to 32.0 ns, the loop's phase margin at slow from 61.1 to
+62.6 deg, and the booster's own loop has 63.7 to 65.5 deg at 99 to 115 MHz
+(`signoff sim signoff/cedmaccolumn.toml settle --corner slow` and `loop --corner
+tt,slow,fast`, extracted). DRC and LVS pass on the redrawn block. The tables above are from
+the layout before this change.
+
 Wiring capacitance
 ------------------
 

@@ -23,6 +23,9 @@ Fix
 ---
 The whole booster is drawn beside the right cascode, with its PMOS in a well of their own
 in the NMOS row, and its nets lie on the lowest tracks of the channel with bias tracks
-between them (boost to boost_load is now 0.3 fF). Settling at slow is 37.8 ns on the
-final layout. The margin is still small, and the booster's loop has 65 to 77 MHz of
-unity-gain frequency against 95 to 114 MHz on the schematic.
+between them (boost to boost_load is now 0.3 fF). That gave 37.8 ns, still a small margin.
+In copies of the extracted settle deck (outside signoff), a tail of 2 uA gave 32.0 ns and
+3 uA 29.5 ns, while a smaller output capacitor (0.15 or 0.20 pF for 0.26) gained under
+0.5 ns. The booster's tail is now 4u/2u, 2 uA, in the netlist and the layout: settling
+at slow is 32.0 ns and the booster's loop has 99 to 115 MHz of unity-gain frequency
+(extracted, `signoff sim signoff/cedmaccolumn.toml settle --corner slow` and `loop`).
