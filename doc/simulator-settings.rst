@@ -4,8 +4,9 @@ Simulator settings for CI time
 With the integrator and sampler extracted, the benches of the models configuration took
 40 minutes of wall time and 269 CPU minutes on 8 cores (`signoff run
 signoff/cedmaccolumn.toml` on commit 0825462 with the bench order of that commit), before
-the integrator's and sampler's own configurations. One calibration run at slow went from
-144 s of CPU time on the schematic to 194 s extracted. The column, cal and power-up
+the integrator's and sampler's own configurations. Extraction made a calibration run at slow with
+nominal devices about 1.6 times slower (144 s of CPU time on the schematic, 225 s extracted,
+from the integrator's layout notes). The column, cal and power-up
 benches are almost all of it, so they now set `.option reltol=1e-3` in their decks over
 the configuration's 1e-4. The short benches keep 1e-4.
 
