@@ -5,9 +5,10 @@ vdd vdd 0 {vdd}
 vddcomp vdd_comp 0 {vdd}
 vddd vddd 0 {vddd}
 
-* VTOP through 1 kOhm
+* VTOP through 1 kOhm. Both source resistors are ideal: they stand in for the
+* integrator's output, and they are not devices of the column.
 vtop top_src 0 0.8
-xrtop top_src top_in 0 rppd w=1u l=3.62u b=0
+rtop top_src top_in 1k
 
 * input: VTOP plus a staircase through 1 kOhm in place of the integrator, because the
 * trip point needs steps of 0.25 mV that a frame of the integrator cannot set
@@ -47,7 +48,7 @@ vstair stair 0 pwl(
 + 15612n 0.008375 15810n 0.008375 15812n 0.008625 16010n 0.008625 16012n 0.008875 16210n 0.008875
 + 16212n 0.009125 16410n 0.009125 16412n 0.009375 16610n 0.009375 16612n 0.009625 16810n 0.009625
 + 16812n 0.009875 )
-xrint int_src int_in 0 rppd w=1u l=3.62u b=0
+rint int_src int_in 1k
 
 * track and clock through stdcell buffers, one decision every 200 ns
 vtrack track_src 0 pulse({vddd} 0 100n 0.2n 0.2n 99.8n 200n)
@@ -73,8 +74,19 @@ xdut vdd_comp 0 vhold vref clk out comparator
 xbout dec out vddd 0 sg13g2_buf_1
 xlogic logic_in dec vddd 0 sg13g2_inv_1
 
-* SR latch starts with its output low, off its metastable point
-.ic v(xdut.state)=0
+* The SR latch's start state is a guess for the operating point, not forced: forcing
+* state low with .ic made the operating point fail under mismatch at slow. From the
+* guess it settles in one of its stable states (state high in the runs that were read),
+* never between them, and decision 0 sets it low.
+.nodeset v(xdut.state)=0 v(xdut.state_n)={vdd}
+
+* The operating point starts in track, where each boost capacitor's top plate and its
+* switch's gate have no DC path: only leakage holds them, and under mismatch at slow the
+* solve went to NaN in some samples. They get a guess of the level that they reach in
+* track in operation, a VDD above the input. The largest step is 0.5 ns, because one sample reached NaN at a hold edge
+* with 1 ns (doc/failures/comp-bench-convergence.rst).
+.nodeset v(xsampler.top_h)={0.8+vdd} v(xsampler.gate_h)={0.8+vdd}
+.nodeset v(xsampler.top_r)={0.8+vdd} v(xsampler.gate_r)={0.8+vdd}
 
 .control
 set num_threads=1
@@ -85,7 +97,7 @@ save vdd vddd vhold vref clk out dec vddcomp#branch
 
 * trip point, from the input difference 1 ns before the hold edge, so that
 * kickback and pedestal count as offset
-tran 20p 17u 0 1n
+tran 20p 17u 0 0.5n
 let complete = time[length(time) - 1] gt 16.9e-6
 set trip_complete = $&complete
 let period = 200e-9
@@ -139,11 +151,12 @@ if complete
   end
 end
 
-* supply current at one decision per 1.5 us, taken from decision 0
+* supply current at one decision per 1.5 us, taken from decision 1, whose output flips
+* from the low that decision 0 left (the latch's start state is not known)
 let qcyc = 1
 let iidle = 1
-meas tran qcyc integ i(vddcomp) from=50n to=250n > /dev/null
-meas tran iidle avg i(vddcomp) from=55n to=95n > /dev/null
+meas tran qcyc integ i(vddcomp) from=250n to=450n > /dev/null
+meas tran iidle avg i(vddcomp) from=255n to=295n > /dev/null
 if complete
   if qcyc lt 0
     if iidle lt 1e-3
@@ -160,7 +173,7 @@ if $trip_complete
   if found eq 1
     alter vshift dc = $&tripstair
   end
-  tran 20p 1u 0 1n
+  tran 20p 1u 0 0.5n
   let half = v(vdd)[0]/2
   let halfd = v(vddd)[0]/2
   let tup = -1

@@ -3,8 +3,9 @@ Integrator layout
 
 The integrator is drawn by ``layout/integrator.py``, a KLayout script that places the
 kit's PCells (SG13_dev) one at a time and draws every wire itself, with the primitives
-of ``layout/drawing.py``. The block is 92.3 um wide and 166.9 um tall (15402 um² as
-signoff reports it). Cf and its buses take the upper 109 um.
+of ``layout/drawing.py``. The block is 96.6 um wide and 166.9 um tall (16118 um², the
+bounding box of the GDS that ``make gds`` draws at commit 666b01d); it was 92.3 um wide
+(15402 um²) before the booster's tail was doubled. Cf and its buses take the upper 109 um.
 
 .. image:: plots/integrator_layout.png
    :width: 60%

@@ -28,61 +28,90 @@ analog blocks through sg13g2 standard-cell buffers.
 
 ## Results
 
-All figures are from the schematic (every block as transistors, with junction areas and
-estimated wire loads; no layout is drawn yet). The rows come from one run of `.ci/run` on a
-clean clone of commit c85b914 (`signoff run signoff/cedmaccolumn.toml`, 19 minutes of wall
-time on 8 cores), which ended in SIGNOFF OPEN.
+The integrator and the sampler are drawn (`layout/`) and extracted with their wiring
+capacitance; the pixels, trim DAC and comparator are schematics with junction areas and
+estimated wire loads. Every bench that holds the integrator or the sampler simulates their
+extracted netlists. signoff labels these rows "on the schematic", because it calls a run
+schematic while any cell of it is undrawn. The figures come from one run of `.ci/run` on a
+clean clone of commit @@COMMIT@@ with an empty HOME (`make test`, @@WALL@@ s of wall time on 8
+cores), which ended in SIGNOFF OPEN for each configuration.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| column-sum error after one gain (sum_typ, sum) | at most 5 %FS | 0.94 | 1.70 | 0.96 | met |
-| fitted gain (printed) | | 70.1% | 58.5% | 79.5% | |
-| supply current, readout frame | at most 80 uA | 52.7 | | | met |
-| offset before trim, 40 seeds (printed) | | | 8.8 to 9.4 %FS | | |
-| offset inside the trim range, 40 seeds | 38 of 40 | | 40 of 40 | | met |
-| residual offset within 2% FS, 40 seeds | 38 of 40 | | 40 of 40 (-0.76 to +0.51 %FS) | | met |
-| residual offset within 1% FS (stretch) | 38 of 40 | | 40 of 40 | | met |
-| hold settling to 0.5% of a 0.5 V step | at most 40 ns | | 28.0 | | met on the schematic |
-| hold droop over 2 us | at most 3 mV (stretch 1) | | | 0.60 | met on the schematic |
-| largest Vgs, Vgd or Vds while boosting | at most 1.32 V | | | 1.29 | met |
-| largest gate-to-bulk while boosting (printed) | | | | 1.83 V | |
-| integrator loop phase margin, worse phase | at least 45 deg | 54.6 | 48.2 | 63.9 | met |
-| calibration with four 6 uS weights ends in range (own row) | CAL_ERR low | 26.5 %FS, code 42 | 11.3 %FS, code 41 | 57.3 %FS, code 42 | met |
-| model against transistors | at most 2 %FS | | | | not built |
-| logic bench, reset test, flow | | | | | not built |
+@@ROWS@@
 
-The settle and droop rows are meant for the extracted integrator and sampler. Until those are
-drawn they are judged on the schematic, and the layouts stand in `signoff/pending`.
+The own rows (range_max_weights, pixel_linearity, powerup) are the project's, not the
+specification's. The figures that stand in for the two rows with a 'tool:' reason in
+`signoff/pending` are in the table: signoff holds a row to the schematic while any cell of
+its bench has no layout, and the loop and droop benches keep their real, undrawn loads.
 
-The column bench reads each pattern after its own calibration. At tt the final codes were 29
-to 32, the offset before trim 18 to 20% FS, the residual frame -0.28 to -0.06% FS, and a dark
-read straight after each pattern differed from the dark residual frame by 0.02% FS. The
-plot below comes from `tools/plot_column.py` on pattern 1 of `make typ` (schematic, tt): the
-nine calibration frames, the trim code settling at 30, the read and the dark read.
+Both drawn blocks pass the kit's DRC with zero errors and match in LVS (signoff/integrator.toml,
+signoff/sampler.toml, same run):
+
+| block | area | wiring capacitance | layout |
+|---|---|---|---|
+@@LAYOUT@@
+
+![sampler layout](doc/plots/sampler_layout.png) ![integrator layout](doc/plots/integrator_layout.png)
+
+The plots are drawn from the GDS by `tools/layout_png.py` (`make layout-plots`). How each
+block is drawn, and what its extraction changed, is in doc/layout-integrator.rst and
+doc/layout-sampler.rst.
+
+The column bench reads each pattern after its own calibration. The plot below comes from
+`tools/plot_column.py` on pattern 1 of `make typ` at commit 4a1f9a7 (all schematic, tt,
+before the layouts): the nine calibration frames, the trim code settling at 30, the read
+and the dark read.
 
 ![column bench, pattern 1, tt](doc/plots/column_tt_pattern1.png)
 
-Benches that no row uses are run by hand with `signoff sim` and are not part of CI:
+Known limit. With the 8u/0.5u multiplier a read sits 0.44 to 0.50 %FS below the
+calibration's residual frame at slow, over the 0.2% that the error budget gives
+feedthrough, because COL is still settling when PRST is released in back-to-back
+calibration frames (doc/failures/pixel-release-coupling.rst). It stays inside the
+column-sum error of the row sum.
 
-| bench | figure | tt | slow | fast | run |
-|---|---|---|---|---|---|
-| integ | dark frame after a full-scale frame | 0.03 mV | | | `signoff sim ... integ --corner tt` |
-| integ | integrator supply current | 38.0 uA | | | same run |
-| comp | comparator offset, decision time for 1 mV | 0 mV, 5.05 ns | 0 mV, 7.25 ns | 0 mV, 5.65 ns | `signoff sim ... comp --corner tt,slow,fast` |
-| comp | offset under mismatch (mean, sigma) | -0.21, 1.35 mV (40 seeds) | -0.30, 1.70 mV (20 seeds) | -0.18, 1.64 mV (10 seeds) | `signoff sim ... comp --samples N` |
-| dac | LSB, full range | 33.6 nA, 2.13 uA | 16.0 nA, 1.02 uA | 64.6 nA, 4.11 uA | `signoff sim ... dac` |
-| dac | worst DNL, 8 seeds | | 0.36 LSB (0.11 %FS) | | `signoff sim ... dac --corner slow --samples 8` |
+### Faults planted by CI
+
+| fault | patch | what it plants | caught by |
+|---|---|---|---|
+| pixel_multiplier_narrow | tests/faults/pixel_multiplier_narrow.patch | the pixel's multiplier at 2u of width instead of 8u | pixel_linearity (models configuration) |
+| hold_plate_open | tests/faults/hold_plate_open.patch | the TopMetal1 strip from each switch up to its capacitor's top plate left out of the sampler's layout script (`build = "make gds"`) | LVS of the sampler |
+
+Both were caught in the run above. The circuit fault that must move a figure of the model
+and the logic fault stand in `signoff/pending` until the model and the logic bench exist.
+
+### Benches that no row uses
+
+`make blocks` runs the integ, comp and dac benches at every corner, and comp and dac under
+mismatch; its log is build/blocks.log. The figures below are from `make blocks` on commit
+@@BLOCKS_COMMIT@@ (integrator and sampler extracted, the rest schematic).
+
+| bench | figure | tt | slow | fast |
+|---|---|---|---|---|
+@@BLOCKS@@
 
 The comparator's offset steps are 0.25 mV, so an offset of 0 means within 0.125 mV. The
-loop's phase margin at slow (48 deg) is under the integrator's design target of 60 deg. The
-target was met in the integrator's first runs with a transmission gate and 0.5 pF standing
-in for the sampler, and the real bootstrapped switch with its 0.39 pF took 14 to 23 deg off.
-The row's 45 deg still holds.
+slow corner puts Cf at its worst-case value, so the integrator's gain error there is mostly
+Cf's (-9.7%); the calibration and the gain fit take it out.
 
-CPU time: a column pattern run (21 us of transient) takes about 4 CPU minutes, so the column
-bench takes about 16 CPU minutes for each corner and 4 minutes of wall time with its four
-patterns side by side. A calibration run (14.8 us) takes about 3 CPU minutes, and the 40 seeds
-run side by side. That is about 5 us of transient per CPU minute, or 18 CPU seconds per frame.
+### Crossings
+
+`make crossings` runs the loop, settle, droop, stress, pixel and dac benches at slow and at
+four crossings of the ranges (ff at 1.08 V and 85 C, ss at 85 C, ss with bcs passives, ff
+with wcs passives). On commit 0825462 (integrator and sampler extracted) nothing missed a
+limit: phase margin 61.4 deg or more, settling 32.0 ns or less, droop 0.77 mV or less,
+stress 1.284 V or less, pixel linearity 1.95 %FS or less. The integrator's loop gain at
+1 kHz falls to 49 dB at 1.08 V and 85 C, under its own 60 dB aim; doc/crossings.rst has
+every figure and what that costs.
+
+### CPU time
+
+@@CPU@@
+
+The column, cal and power-up decks set `.option reltol=1e-3` over the configuration's
+1e-4; doc/simulator-settings.rst compares every figure that they feed at both settings
+(largest change 0.022 %FS, under a tenth of each margin).
 
 ## Ports
 
@@ -94,7 +123,7 @@ run side by side. That is about 5 us of transient per CPU minute, or 18 CPU seco
 | VCOL | in | 0.35 V, the column line level |
 | VCOLP | in | 0.35 V, precharge level for Cf, kept apart so that VCOL is not kicked |
 | VTOP | in | 0.80 V, the integrator's start level |
-| VRST | in | VDD - 0.45 V, pixel reset level |
+| VRST | in | VDD - 0.50 V, pixel reset level |
 | CLK, RST_N | in | 10 MHz clock, asynchronous reset |
 | CAL | in | rising edge starts the power-up calibration |
 | EXP | in | rising edge releases the pixels for exposure |
@@ -126,19 +155,30 @@ Two commands:
 
 - `make typ` runs the whole column at the typical corner (tt, 1.2 V, 27 C): calibration and
   read of the four test patterns, the gain fit and the supply current.
-- `make test` builds the logic and the weight model from source, runs the measurement
-  module's tests, and runs `signoff run` on every configuration in `signoff/`.
+- `make test` builds the logic, the bench models and the two layouts from source, runs the
+  measurement module's tests, and runs `signoff run` on every configuration in `signoff/`.
 
-`make cal` runs one power-up calibration at the slow corner with nominal devices, and
-`make mc SEEDS=40` runs it under mismatch. `make plots` redraws the waveform plot from the
-last `make typ` and needs matplotlib and numpy. `make gds`, `make pex` and `make model` are
-not built yet and fail with a pointer to `signoff/pending`.
+Other targets:
 
-Two hazards for the user. CAL must come some microseconds after the supplies and VRST are
-up, because the trim DAC's reference (about 30 pF of sink gates) charges from the replica's
-1.6 uA; no bench measures that time yet. And the comparator must only be clocked in
-calibration frames, because after a decision both hold nodes sit 110 to 170 mV low until the
-next track.
+| target | what it does |
+|---|---|
+| `make gds` | draws build/gds/integrator.gds and build/gds/sampler.gds from the KLayout scripts |
+| `make pex` | extracts both blocks with `signoff extract` |
+| `make layout-plots` | redraws the two layout PNGs from the GDS |
+| `make cal`, `make mc SEEDS=40` | one calibration at slow with nominal devices, or under mismatch |
+| `make blocks` | the integ, comp and dac benches at every corner and under mismatch |
+| `make crossings` | the shortest benches at the crossings of the ranges |
+| `make plots` | the waveform plot from the last `make typ` (needs matplotlib and numpy) |
+| `make model` | not built yet; it fails with a pointer to `signoff/pending` |
+
+Power-up. CAL must come at least 2 us after the supplies are up, with VCOL, VCOLP, VTOP,
+VRST and IBIAS at their levels within 1 us of the supplies. The trim DAC's reference
+(about 30 pF of sink gates) charges from the replica's current; the power-up bench ramps
+every source and ends, at slow and fast, in the same code within one as a calibration that
+comes late (row powerup, doc/power-up.rst). An earlier CAL is not characterised.
+
+The comparator must only be clocked in calibration frames, because after a decision both
+hold nodes sit 110 to 170 mV low until the next track.
 
 ## Tools
 
@@ -147,7 +187,8 @@ The project needs these, installed on the machine:
 - `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is signed off.
   SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 - ngspice 45 with XSPICE, d_cosim and OSDI, Icarus Verilog 13 (ivlng for d_cosim), OpenVAF,
-  Yosys, Python 3.
+  Yosys, KLayout 0.30 (the layout scripts and DRC), Magic and Netgen (extraction and LVS,
+  through `signoff`), Python 3.
 - The IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`.
 
 ## Layout of the repository
@@ -155,9 +196,10 @@ The project needs these, installed on the machine:
 | folder | contents |
 |---|---|
 | ip/ | the five blocks, the column top and the logic interface |
+| layout/ | the KLayout scripts of the integrator and the sampler, and their drawing primitives |
 | rtl/ | the trim search and its d_cosim wrapper |
 | bench/ | ngspice benches, the weight and photodiode bench models |
-| tools/ | the measurement module and the column bench's runner |
-| tests/ | unit tests of the measurement module, test inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design failures met on the way |
+| tools/ | the measurement module, the column bench's runner and the plot scripts |
+| tests/ | unit tests of the measurement module, test inputs in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations (models, integrator, sampler), the locked limits and the pending list |
+| doc/ | design review, layout and design notes, design failures met on the way (doc/failures/) |
