@@ -5,7 +5,9 @@ CONFIG := signoff/cedmaccolumn.toml
 SEEDS ?= 40
 PYTHON ?= python3
 SHELL := /bin/bash
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; the kit is read from $$PDK_ROOT/ihp-sg13g2)
+endif
 KLAYOUT ?= klayout
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 

@@ -83,8 +83,8 @@ xlogic logic_in dec vddd 0 sg13g2_inv_1
 * The operating point starts in track, where each boost capacitor's top plate and its
 * switch's gate have no DC path: only leakage holds them, and under mismatch at slow the
 * solve went to NaN in some samples. They get a guess of the level that they reach in
-* track in operation, a VDD above the input. The largest step is 0.5 ns, because one sample reached NaN at a hold edge
-* with 1 ns (doc/failures/comp-bench-convergence.rst).
+* track in operation, a VDD above the input. The largest step is 0.5 ns, because one
+* sample reached NaN at a hold edge with 1 ns (doc/failures/comp-bench-convergence.rst).
 .nodeset v(xsampler.top_h)={0.8+vdd} v(xsampler.gate_h)={0.8+vdd}
 .nodeset v(xsampler.top_r)={0.8+vdd} v(xsampler.gate_r)={0.8+vdd}
 
@@ -151,8 +151,11 @@ if complete
   end
 end
 
-* supply current at one decision per 1.5 us, taken from decision 1, whose output flips
-* from the low that decision 0 left (the latch's start state is not known)
+* supply current at one decision per 1.5 us, taken from decision 1: +1 mV after -20 mV,
+* a small input as in a calibration. Its output flips from the low that decision 0 left
+* wherever the offset is under 1 mV, as in the nominal runs. Decision 0 would depend on
+* the latch's start state, and decision 4 (-500 mV) leaves one input device off and
+* draws less.
 let qcyc = 1
 let iidle = 1
 meas tran qcyc integ i(vddcomp) from=250n to=450n > /dev/null

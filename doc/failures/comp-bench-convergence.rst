@@ -34,8 +34,10 @@ Attempts
    12 passed, sample 18 failed.
 3. The SR latch's start state guessed with `.nodeset` instead of forced with `.ic`:
    sample 18 passed, sample 12 failed again. With the latch's start state unknown, the
-   supply current is now taken from decision 1, which flips the output from the low that
-   decision 0 left.
+   supply current is now taken from decision 1 (+1 mV after -20 mV), which flips the
+   output wherever the offset is under 1 mV. At tt that gives 0.176 uA, against 0.161 uA
+   from decision 0 without a flip before; decision 4 (-500 mV after +200 mV), which also
+   flips, gave only 0.129 uA, because the input at 0.3 V leaves one input device off.
 4. A shunt from every node to ground (`.option rshunt`). At 1 TOhm it moved the
    comparator's supply current at slow from 0.134 to 0.127 uA, because some of its idle
    nodes are held only by leakage at 0 C, so it was not kept. At 1000 TOhm (1 fA at 1 V)

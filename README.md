@@ -33,12 +33,28 @@ capacitance; the pixels, trim DAC and comparator are schematics with junction ar
 estimated wire loads. Every bench that holds the integrator or the sampler simulates their
 extracted netlists. signoff labels these rows "on the schematic", because it calls a run
 schematic while any cell of it is undrawn. The figures come from one run of `.ci/run` on a
-clean clone of commit @@COMMIT@@ with an empty HOME (`make test`, @@WALL@@ s of wall time on 8
+clean clone of commit 0473feb with an empty HOME (`make test`, 1773 s of wall time on 8
 cores), which ended in SIGNOFF OPEN for each configuration.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-@@ROWS@@
+| column-sum error after calibration and one gain (sum_typ, sum) | at most 5 %FS | 1.18 | 1.08 | 1.57 | met |
+| fitted gain (printed) | | 83.3% | 74.1% | 93.9% | |
+| supply current, readout frame | at most 80 uA | 60.0 | | | met |
+| offset before trim, 40 seeds (printed) | | | 27.2 to 28.4 %FS | | |
+| offset inside the trim range, 40 seeds | 38 of 40 | | 40 of 40 | | met |
+| residual offset within 2% FS, 40 seeds | 38 of 40 | | 40 of 40 (-1.10 to +0.93 %FS) | | met |
+| residual offset within 1% FS (stretch) | 38 of 40 | | 39 of 40 | | met |
+| hold settling to 0.5% of a 0.5 V step | at most 40 ns | | 31.96 | | met, integrator and sampler extracted |
+| hold droop over 2 us | at most 3 mV (stretch 1) | | | 0.918 | met, sampler extracted; stands in for sampler:spec:droop |
+| largest Vgs, Vgd or Vds while boosting | at most 1.32 V | | | 1.289 | met, sampler extracted |
+| largest gate-to-bulk while boosting (printed) | | | | 1.78 V | |
+| integrator loop phase margin, worse phase | at least 45 deg | 66.6 | 62.6 | 74.2 | met, integrator and sampler extracted; stands in for integrator:spec:stability |
+| calibration with four 6 uS weights ends in range (own row) | CAL_ERR low | code 43 (63.6 %FS before trim) | code 47 (38.3 %FS) | code 40 (107.0 %FS) | met |
+| pixel linearity, four pixels at the worst point (own row) | at most 2.5 %FS | 1.46 | 1.95 | 1.22 | met |
+| power-up: code of a CAL 2 us after the supplies against a late CAL (own row) | within 1 LSB | | 0 | 0 | met |
+| model against transistors | at most 2 %FS | | | | not built |
+| logic bench, reset test, flow | | | | | not built |
 
 The own rows (range_max_weights, pixel_linearity, powerup) are the project's, not the
 specification's. The figures that stand in for the two rows with a 'tool:' reason in
@@ -48,9 +64,10 @@ its bench has no layout, and the loop and droop benches keep their real, undrawn
 Both drawn blocks pass the kit's DRC with zero errors and match in LVS (signoff/integrator.toml,
 signoff/sampler.toml, same run):
 
-| block | area | wiring capacitance | layout |
-|---|---|---|---|
-@@LAYOUT@@
+| block | area (signoff's figure) | matching |
+|---|---|---|
+| integrator | 16118 um² (96.6 x 166.9 um) | Cf as 16 cap_cmim units in a 4 x 4 array, input pair in a common centroid |
+| sampler | 4458 um² (64.3 x 69.4 um) | signal and reference halves as mirror images, CH and the reference capacitor side by side |
 
 ![sampler layout](doc/plots/sampler_layout.png) ![integrator layout](doc/plots/integrator_layout.png)
 
@@ -85,15 +102,28 @@ and the logic fault stand in `signoff/pending` until the model and the logic ben
 
 `make blocks` runs the integ, comp and dac benches at every corner, and comp and dac under
 mismatch; its log is build/blocks.log. The figures below are from `make blocks` on commit
-@@BLOCKS_COMMIT@@ (integrator and sampler extracted, the rest schematic).
+0473feb (integrator and sampler extracted, the rest schematic).
 
 | bench | figure | tt | slow | fast |
 |---|---|---|---|---|
-@@BLOCKS@@
+| integ | gain error of a full-scale frame against Cf's nominal 10.56 pF | -0.78% | -9.69% | +10.04% |
+| integ | dark frame; its change after a full-scale frame | 1.37 mV; 0.001 mV | 7.36 mV; 0.012 mV | 0.09 mV; 0.001 mV |
+| integ | largest VINT in the over-trimmed frame; supply current | 0.823 V; 39.3 uA | 0.812 V; 35.4 uA | 0.829 V; 43.8 uA |
+| comp | offset; decision time for 1 mV | 0 mV; 5.06 ns | 0 mV; 7.28 ns | 0 mV; 5.68 ns |
+| comp | supply current at one decision per 1.5 us (+1 mV after -20 mV) | 0.176 uA | 0.148 uA | 0.294 uA |
+| comp | offset under mismatch, 20 seeds (range; sigma) | -2.50 to +3.25 mV; 1.43 mV | -2.75 to +3.25 mV; 1.51 mV | -2.50 to +3.50 mV; 1.43 mV |
+| comp | decision time under mismatch, 20 seeds | 4.96 to 5.16 ns | 7.07 to 7.49 ns | 5.55 to 5.81 ns |
+| dac | LSB; full range | 79.0 nA; 5.02 uA | 49.1 nA; 3.11 uA | 128.4 nA; 8.16 uA |
+| dac | half-LSB sink, in LSB | 0.515 | 0.464 | 0.548 |
+| dac | worst DNL; worst INL, nominal devices | 0.0005; 0.0010 LSB | 0.0014; 0.0014 LSB | 0.0013; 0.0046 LSB |
+| dac | worst DNL; worst INL under mismatch, 8 seeds | 0.21; 0.12 LSB | 0.26; 0.15 LSB | 0.15; 0.09 LSB |
 
 The comparator's offset steps are 0.25 mV, so an offset of 0 means within 0.125 mV. The
-slow corner puts Cf at its worst-case value, so the integrator's gain error there is mostly
-Cf's (-9.7%); the calibration and the gain fit take it out.
+corners put Cf at its worst-case (slow) and best-case (fast) value, so most of the
+integrator's gain error there is Cf's; the gain fit of the row sum takes it out. The make
+target took about 12 minutes of wall time on 8 cores. The comparator bench's mismatch runs
+converge only with the operating-point guesses described in
+doc/failures/comp-bench-convergence.rst.
 
 ### Crossings
 
@@ -107,7 +137,26 @@ every figure and what that costs.
 
 ### CPU time
 
-@@CPU@@
+In the CI run above the spec check of the models configuration took 1514 s of wall time and
+the whole of `.ci/run` 1773 s, on 8 cores. Each ngspice run is single-threaded. The table gives
+each run's time from its run folder's file times in that CI run; the cal, power-up and short
+runs ran at most eight side by side, so their times are close to CPU time. The column
+bench's twelve runs started together beside the first cal seeds, so their 8.3 to 9.1
+minutes there are wall time; one of them (tt, pattern 1), rerun alone from the same deck
+under /usr/bin/time, took 196 s of CPU time.
+
+| bench | runs in CI | time of one run | CPU time in all |
+|---|---|---|---|
+| column | 12 (4 patterns at 3 corners) | 3.3 min CPU (tt, alone) | about 40 min |
+| cal | 40 seeds at slow, and range_max_weights at 3 corners | 2.1 to 2.6 min | about 100 min |
+| powerup | 2 (slow, fast) | 4.8, 5.7 min | 10.5 min |
+| pixel | 3 | 1.2 to 2.6 min | 6 min |
+| loop | 3, and 3 more in the integrator's configuration | 0.8 to 1.1 min | 5.3 min |
+| settle, stress, droop | 1 each, droop again in the sampler's configuration | 1.5, 0.9, 0.3 min | 3 min |
+| fault pixel_multiplier_narrow | the pixel bench at 3 corners | 1.3 to 2.8 min | 6.5 min |
+
+The power-up runs start last of the models configuration's benches and end it: in this run
+they began 19.5 minutes after the spec check started.
 
 The column, cal and power-up decks set `.option reltol=1e-3` over the configuration's
 1e-4; doc/simulator-settings.rst compares every figure that they feed at both settings
