@@ -49,21 +49,28 @@ let i = 0
 while i < nweights
   let g = weights[i]
   alter nweight g = $&g
+  * the drops of one weight as one DC sweep, each point starting from the last
+  let top = reset_level
+  let bottom = reset_level - drops[ndrops - 1]
+  let step = drops[0] - drops[1]
+  dc vpd $&top $&bottom $&step
+  setplot const
+  let swept = length(dc1.v(pd))
   let j = 0
   while j < ndrops
-    let level = reset_level - drops[j]
-    alter vpd dc = $&level
-    op
-    setplot const
-    let current = op1.i(vweight_meter)
-    let drop = op1.v(vrst) - op1.v(pd)
-    destroy op1
+    let current = 1
+    let drop = -1
+    if swept eq ndrops
+      let current = dc1.i(vweight_meter)[j]
+      let drop = dc1.v(vrst)[j] - dc1.v(pd)[j]
+    end
     echo weight_$&point = $&g
     echo drop_$&point = $&drop
     echo current_$&point = $&current
     let point = point + 1
     let j = j + 1
   end
+  destroy dc1
   let i = i + 1
 end
 .endc

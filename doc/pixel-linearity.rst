@@ -27,8 +27,12 @@ The pixel bench
 integrator in its reset phase (the OTA in unity gain through the reset switch), the weight is
 the OpenVAF bench model behind a current meter, and PD is driven at VRST less the drop
 through 1 kOhm, with the photodiode junction on it and the reset switch open. The bench
-sweeps 11 weights from 1 to 6 uS and 11 drops from 0 to 0.25 V with one operating point
-each, and prints every point. ``tools/measure.py pixel`` then takes the product at each
+sweeps 11 weights from 1 to 6 uS and 11 drops from 0 to 0.25 V, each weight's drops as one
+DC sweep, and prints every point. (Until commit 0473feb each point was an operating point
+of its own, which took 1.2 to 2.9 minutes a corner; the DC sweep takes about 20 s for all
+three corners, and moved the row's figure by 0.00004 %FS at tt and slow and by 0.0047 %FS
+at fast, from 1.21893 to 1.21421, in `signoff sim signoff/cedmaccolumn.toml pixel --corner
+tt,slow,fast`.) ``tools/measure.py pixel`` then takes the product at each
 point, fits one gain through the origin over all 110 lit points, and prints:
 
 .. list-table::

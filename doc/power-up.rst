@@ -30,13 +30,13 @@ which the chip brings them up:
    * - RST_N
      - released 0.3 us after the supplies are up
    * - CAL
-     - cal_delay after the supplies are up (2 us), and again 15 us later, after the first
-       calibration has ended
+     - cal_delay after the supplies are up (2 us); in the bench's first form also 15 us
+       later, after the first calibration had ended (see the bench as two runs, below)
 
 The bench prints the codes of both calibrations, their CAL_ERR flags, NREF at the first CAL
 less NREF at the second (nref_above_mv), and code_diff, the difference of the two codes.
-The row powerup holds code_diff to 1 at slow and fast. A run at slow takes about 8 CPU
-minutes. Other delays run with ``--at cal_delay=...``.
+The row powerup holds code_diff to 1 at slow and fast. In this first form a run at slow took
+about 8 CPU minutes, and other delays ran with ``--at cal_delay=...``.
 
 What the reference does
 -----------------------
@@ -95,6 +95,24 @@ calibrations end at code 29 with the CAL 2 us after the supplies, and NREF is 11
 its final value at that CAL (`signoff sim signoff/cedmaccolumn.toml powerup --corner
 fast,slow`, integrator and sampler extracted). At slow the same run gave 34 and 34 with
 NREF 14 mV high. Only the 2 us delay was run at fast.
+
+The bench as two runs
+---------------------
+
+The runs above were made with the bench as one run: CAL 2 us after the supplies, and a
+second CAL 15 us later, after the first calibration had ended, 33.5 us of transient that
+took 5.6 to 6.3 minutes and, started last of the models configuration's runs, set the end
+of CI. The bench now runs bench/powerup.sp twice side by side (``tools/powerup_bench.py``,
+a command bench): with ``late=0`` every source ramps up from zero as in the table at the
+top and CAL comes 2 us after the supplies; with ``late=1`` every source is at its level from
+the operating point on, so the CAL at the same time finds a settled column, as a CAL that
+comes late does. Each run is 18.5 us. The row holds the difference of the two codes, and
+nref_above_mv is NREF at the early CAL less NREF at the late one.
+
+``signoff sim signoff/cedmaccolumn.toml powerup --corner slow,fast`` (integrator and sampler
+extracted) took 3.0 minutes of wall time for the four runs and gave codes 34 and 34 at slow
+(NREF 14.3 mV high at the early CAL) and 29 and 29 at fast (11.1 mV), the codes and NREF of
+the one-run form above. Other delays are run by editing ``cal_delay`` in the deck.
 
 What was not run
 ----------------

@@ -262,37 +262,58 @@ class Pixel(unittest.TestCase):
         self.assertNotEqual(run.returncode, 0)
 
 
-def powerup_log(first, second, first_error=0.0, vddd=1.08):
-    lines = [f"vddd = {vddd}", "nref_cal = 0.4035", "nref_cal2 = 0.391",
-             f"first_cal_err = {first_error}", "second_cal_err = 0"]
-    for run, code in (("first", first), ("second", second)):
-        lines += [f"{run}_trim{bit} = {vddd if code >> bit & 1 else 0.0}" for bit in range(6)]
+def powerup_log(code, cal_error=0.0, nref=0.4035, vddd=1.08):
+    lines = [f"vddd = {vddd}", f"nref_cal = {nref}", f"cal_err = {cal_error}"]
+    lines += [f"trim{bit} = {vddd if code >> bit & 1 else 0.0}" for bit in range(6)]
     return "\n".join(lines) + "\n"
+
+
+def powerup_runs(early, late, early_error=0.0):
+    return (measure.parse_figures(powerup_log(early, early_error)),
+            measure.parse_figures(powerup_log(late, nref=0.391)))
 
 
 class Powerup(unittest.TestCase):
     def test_known_codes(self):
-        result = measure.powerup(measure.parse_figures(powerup_log(37, 41)))
-        self.assertEqual((result["code_first"], result["code_second"], result["code_diff"]), (37, 41, 4))
+        result = measure.powerup(*powerup_runs(37, 41))
+        self.assertEqual((result["code_early"], result["code_late"], result["code_diff"]), (37, 41, 4))
         self.assertAlmostEqual(result["nref_above_mv"], 12.5, places=9)
-        self.assertEqual((result["cal_err_first"], result["cal_err_second"]), (0, 0))
+        self.assertEqual((result["cal_err_early"], result["cal_err_late"]), (0, 0))
 
     def test_difference_in_both_orders(self):
-        for first, second in ((33, 34), (34, 33)):
-            self.assertEqual(measure.powerup(measure.parse_figures(powerup_log(first, second)))["code_diff"], 1)
-        for first, second in ((32, 31), (31, 32)):
-            self.assertEqual(measure.powerup(measure.parse_figures(powerup_log(first, second)))["code_diff"], 1)
-        self.assertEqual(measure.powerup(measure.parse_figures(powerup_log(20, 20, 1.08)))["cal_err_first"], 1)
+        for early, late in ((33, 34), (34, 33)):
+            self.assertEqual(measure.powerup(*powerup_runs(early, late))["code_diff"], 1)
+        for early, late in ((32, 31), (31, 32)):
+            self.assertEqual(measure.powerup(*powerup_runs(early, late))["code_diff"], 1)
+        self.assertEqual(measure.powerup(*powerup_runs(20, 20, 1.08))["cal_err_early"], 1)
 
     def test_missing_and_garbled_fail(self):
-        text = powerup_log(37, 36)
-        for broken in (text.replace("second_trim5", "second_trim6"),
-                       text.replace("first_trim2 = 1.08", "first_trim2 = on"),
+        text = powerup_log(37)
+        late = measure.parse_figures(powerup_log(36))
+        for broken in (text.replace("trim5", "trim6"),
+                       text.replace("trim2 = 1.08", "trim2 = on"),
                        text.replace("nref_cal = 0.4035", "nref_cal = nan"),
                        text.replace("vddd = 1.08", ""),
-                       text + "first_trim0 = 0\n"):
+                       text + "trim0 = 0\n"):
             with self.assertRaises(measure.MeasureError):
-                measure.powerup(measure.parse_figures(broken))
+                measure.powerup(measure.parse_figures(broken), late)
+            with self.assertRaises(measure.MeasureError):
+                measure.powerup(late, measure.parse_figures(broken))
+
+    def test_command_line_needs_two_logs(self):
+        tool = os.path.join(ROOT, "tools", "measure.py")
+        with tempfile.TemporaryDirectory() as folder:
+            early = os.path.join(folder, "early.log")
+            late = os.path.join(folder, "late.log")
+            with open(early, "w") as handle:
+                handle.write(powerup_log(33))
+            with open(late, "w") as handle:
+                handle.write(powerup_log(35))
+            run = subprocess.run([sys.executable, tool, "powerup", early, late], capture_output=True, text=True)
+            self.assertEqual(run.returncode, 0, run.stderr)
+            self.assertEqual(measure.need(measure.parse_figures(run.stdout), "code_diff"), 2)
+            run = subprocess.run([sys.executable, tool, "powerup", early], capture_output=True, text=True)
+            self.assertNotEqual(run.returncode, 0)
 
 
 if __name__ == "__main__":

@@ -235,17 +235,18 @@ def pixel(figures):
     return result
 
 
-def powerup(figures):
-    """Codes and flags of the calibration straight after power-up and of the late one, and their difference."""
-    high = need(figures, "vddd")
+def powerup(early, late):
+    """Codes and flags of the calibration straight after power-up (early) and of the one on a
+    settled column (late), from their two runs, and the difference of the codes."""
     result = {}
     codes = []
-    for run in ("first", "second"):
-        codes.append(decode_code([need(figures, f"{run}_trim{k}") for k in range(TRIM_BITS)], high))
+    for run, figures in (("early", early), ("late", late)):
+        high = need(figures, "vddd")
+        codes.append(decode_code([need(figures, f"trim{k}") for k in range(TRIM_BITS)], high))
         result[f"code_{run}"] = codes[-1]
-        result[f"cal_err_{run}"] = int(need(figures, f"{run}_cal_err") > high / 2)
+        result[f"cal_err_{run}"] = int(need(figures, "cal_err") > high / 2)
     result["code_diff"] = abs(codes[0] - codes[1])
-    result["nref_above_mv"] = (need(figures, "nref_cal") - need(figures, "nref_cal2")) * 1e3
+    result["nref_above_mv"] = (need(early, "nref_cal") - need(late, "nref_cal")) * 1e3
     return result
 
 
@@ -262,18 +263,20 @@ def print_figures(derived):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("kind", choices=("column", "cal", "pixel", "powerup"))
-    parser.add_argument("logs", nargs="+", help="bench logs with the raw figures (column: one for each pattern)")
+    parser.add_argument("logs", nargs="+", help="bench logs with the raw figures (column: one for each pattern; powerup: early, then late)")
     args = parser.parse_args(argv)
     try:
         runs = [read_figures(path) for path in args.logs]
         if args.kind == "column":
             derived = column(runs)
+        elif args.kind == "powerup":
+            if len(runs) != 2:
+                raise MeasureError("a powerup bench is read from two logs, early and late")
+            derived = powerup(*runs)
         elif len(runs) != 1:
             raise MeasureError(f"a {args.kind} bench is read from one log")
         elif args.kind == "pixel":
             derived = pixel(runs[0])
-        elif args.kind == "powerup":
-            derived = powerup(runs[0])
         else:
             derived = calibration(runs[0])
     except (OSError, MeasureError) as failure:

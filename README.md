@@ -52,7 +52,7 @@ cores), which ended in SIGNOFF OPEN for each configuration.
 | integrator loop phase margin, worse phase | at least 45 deg | 66.6 | 62.6 | 74.2 | met, integrator and sampler extracted; stands in for integrator:spec:stability |
 | calibration with four 6 uS weights ends in range (own row) | CAL_ERR low | code 43 (63.6 %FS before trim) | code 47 (38.3 %FS) | code 40 (107.0 %FS) | met |
 | pixel linearity, four pixels at the worst point (own row) | at most 2.5 %FS | 1.46 | 1.95 | 1.22 | met |
-| power-up: code of a CAL 2 us after the supplies against a late CAL (own row) | within 1 LSB | | 0 | 0 | met |
+| power-up: code of a CAL 2 us after the supplies against a CAL on a settled column (own row) | within 1 LSB | | 0 | 0 | met |
 | model against transistors | at most 2 %FS | | | | not built |
 | logic bench, reset test, flow | | | | | not built |
 
@@ -223,8 +223,9 @@ Other targets:
 Power-up. CAL must come at least 2 us after the supplies are up, with VCOL, VCOLP, VTOP,
 VRST and IBIAS at their levels within 1 us of the supplies. The trim DAC's reference
 (about 30 pF of sink gates) charges from the replica's current; the power-up bench ramps
-every source and ends, at slow and fast, in the same code within one as a calibration that
-comes late (row powerup, doc/power-up.rst). An earlier CAL is not characterised.
+every source and ends, at slow and fast, in the same code within one as a calibration on
+a settled column, which stands for a CAL that comes late (row powerup, doc/power-up.rst).
+An earlier CAL is not characterised.
 
 The comparator must only be clocked in calibration frames, because after a decision both
 hold nodes sit 110 to 170 mV low until the next track.
@@ -248,7 +249,7 @@ The project needs these, installed on the machine:
 | layout/ | the KLayout scripts of the integrator and the sampler, and their drawing primitives |
 | rtl/ | the trim search and its d_cosim wrapper |
 | bench/ | ngspice benches, the weight and photodiode bench models |
-| tools/ | the measurement module, the column bench's runner and the plot scripts |
+| tools/ | the measurement module, the column and power-up benches' runners and the plot scripts |
 | tests/ | unit tests of the measurement module, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (models, integrator, sampler), the locked limits and the pending list |
 | doc/ | design review, layout and design notes, design failures met on the way (doc/failures/) |
