@@ -8,6 +8,9 @@ $SIGNOFF_DIR, and all of them run in ngspice at once.
 import os
 import re
 import subprocess
+import sys
+
+import measure
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
@@ -65,3 +68,13 @@ def run_variants(deck, line, replacements):
     if failed:
         raise BenchError("ngspice failed in " + ", ".join(failed))
     return [os.path.join(run_folder, "run.log") for _, _, run_folder in runs]
+
+
+def main(kind, deck, line, replacements):
+    """Runs the variants, then measure's reading of kind from their logs; the exit status."""
+    try:
+        logs = run_variants(deck, line, replacements)
+    except BenchError as failure:
+        print(f"{kind} bench: {failure}", file=sys.stderr)
+        return 1
+    return measure.main([kind] + logs)

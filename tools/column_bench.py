@@ -13,17 +13,7 @@ import measure
 
 DECK = os.path.join(benchrun.ROOT, "bench", "column.sp")
 
-
-def main():
-    try:
-        logs = benchrun.run_variants(DECK, ".param pattern=1",
-                                     [(f"pattern{pattern}", f".param pattern={pattern}")
-                                      for pattern in range(1, measure.PATTERNS + 1)])
-    except benchrun.BenchError as failure:
-        print(f"column bench: {failure}", file=sys.stderr)
-        return 1
-    return measure.main(["column"] + logs)
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(benchrun.main("column", DECK, ".param pattern=1",
+                           [(f"pattern{pattern}", f".param pattern={pattern}")
+                            for pattern in range(1, measure.PATTERNS + 1)]))

@@ -10,20 +10,9 @@ import os
 import sys
 
 import benchrun
-import measure
 
 DECK = os.path.join(benchrun.ROOT, "bench", "powerup.sp")
 
-
-def main():
-    try:
-        logs = benchrun.run_variants(DECK, ".param late=0",
-                                     [("early", ".param late=0"), ("late", ".param late=1")])
-    except benchrun.BenchError as failure:
-        print(f"powerup bench: {failure}", file=sys.stderr)
-        return 1
-    return measure.main(["powerup"] + logs)
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(benchrun.main("powerup", DECK, ".param late=0",
+                           [("early", ".param late=0"), ("late", ".param late=1")]))

@@ -33,8 +33,10 @@ capacitance; the pixels, trim DAC and comparator are schematics with junction ar
 estimated wire loads. Every bench that holds the integrator or the sampler simulates their
 extracted netlists. signoff labels these rows "on the schematic", because it calls a run
 schematic while any cell of it is undrawn. The figures come from one run of `.ci/run` on a
-clean clone of commit 0473feb with an empty HOME (`make test`, 1773 s of wall time on 8
-cores), which ended in SIGNOFF OPEN for each configuration.
+clean clone of commit 3e95a44 with an empty HOME (`make test`, 1551 s of wall time on 8
+cores), which ended in SIGNOFF OPEN for each configuration. The clean-clone run of commit
+0473feb, before the pixel and power-up benches were shortened, gave the same figures to
+the digits shown, except pixel linearity at fast (1.22; doc/pixel-linearity.rst).
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
@@ -51,7 +53,7 @@ cores), which ended in SIGNOFF OPEN for each configuration.
 | largest gate-to-bulk while boosting (printed) | | | | 1.78 V | |
 | integrator loop phase margin, worse phase | at least 45 deg | 66.6 | 62.6 | 74.2 | met, integrator and sampler extracted; stands in for integrator:spec:stability |
 | calibration with four 6 uS weights ends in range (own row) | CAL_ERR low | code 43 (63.6 %FS before trim) | code 47 (38.3 %FS) | code 40 (107.0 %FS) | met |
-| pixel linearity, four pixels at the worst point (own row) | at most 2.5 %FS | 1.46 | 1.95 | 1.22 | met |
+| pixel linearity, four pixels at the worst point (own row) | at most 2.5 %FS | 1.46 | 1.95 | 1.21 | met |
 | power-up: code of a CAL 2 us after the supplies against a CAL on a settled column (own row) | within 1 LSB | | 0 | 0 | met |
 | model against transistors | at most 2 %FS | | | | not built |
 | logic bench, reset test, flow | | | | | not built |
@@ -137,26 +139,32 @@ every figure and what that costs.
 
 ### CPU time
 
-In the CI run above the spec check of the models configuration took 1514 s of wall time and
-the whole of `.ci/run` 1773 s, on 8 cores. Each ngspice run is single-threaded. The table gives
-each run's time from its run folder's file times in that CI run; the cal, power-up and short
-runs ran at most eight side by side, so their times are close to CPU time. The column
-bench's twelve runs started together beside the first cal seeds, so their 8.3 to 9.1
-minutes there are wall time; one of them (tt, pattern 1), rerun alone from the same deck
-under /usr/bin/time, took 196 s of CPU time.
+In the CI run above the spec check of the models configuration took 1438 s of wall time, its
+faults check 21 s, and the whole of `.ci/run` 1551 s, on 8 cores. Each ngspice run is
+single-threaded. The table gives each run's time from its run folder's file times in that
+CI run. The cal, power-up and short runs ran at most eight side by side, so their times are
+close to CPU time. The column bench's twelve runs started together beside the first cal
+seeds, so their 7.8 to 8.5 minutes there are wall time; one of them (tt, pattern 1), rerun
+alone from the same deck under /usr/bin/time, took 196 s of CPU time. The machine's speed
+varies from run to run: the cal seeds that ran without the column beside them took 2.6 to
+3.5 minutes here and 2.1 to 2.6 minutes in the CI run of 0473feb.
 
 | bench | runs in CI | time of one run | CPU time in all |
 |---|---|---|---|
 | column | 12 (4 patterns at 3 corners) | 3.3 min CPU (tt, alone) | about 40 min |
-| cal | 40 seeds at slow, and range_max_weights at 3 corners | 2.1 to 2.6 min | about 100 min |
-| powerup | 2 (slow, fast) | 4.8, 5.7 min | 10.5 min |
-| pixel | 3 | 1.2 to 2.6 min | 6 min |
-| loop | 3, and 3 more in the integrator's configuration | 0.8 to 1.1 min | 5.3 min |
-| settle, stress, droop | 1 each, droop again in the sampler's configuration | 1.5, 0.9, 0.3 min | 3 min |
-| fault pixel_multiplier_narrow | the pixel bench at 3 corners | 1.3 to 2.8 min | 6.5 min |
+| cal | 40 seeds at slow, and range_max_weights at 3 corners | 2.6 to 3.5 min | about 130 min |
+| powerup | 4 (early and late CAL at slow and fast) | 3.4 to 3.9 min | 14.5 min |
+| pixel | 3 | 0.3 to 0.4 min | 1.1 min |
+| loop | 3, and 3 more in the integrator's configuration | 1.0 to 1.5 min | about 7 min |
+| settle, stress, droop | 1 each, droop again in the sampler's configuration | 1.7, 1.0, 0.4 min | 3.5 min |
+| fault pixel_multiplier_narrow | the pixel bench at 3 corners | under 0.4 min | 1 min |
 
-The power-up runs start last of the models configuration's benches and end it: in this run
-they began 19.5 minutes after the spec check started.
+The runs of the own rows start after those of the specification's rows, in the order of
+the rows; in this run the last of them, the power-up and range_max_weights runs, ended the
+spec check 24 minutes after it began. Until commit 0473feb the power-up bench was one run
+of 33.5 us with two CALs, which took 5.6 to 6.3 minutes at the end of CI, and the pixel
+bench solved each point as an operating point of its own (doc/power-up.rst,
+doc/pixel-linearity.rst).
 
 The column, cal and power-up decks set `.option reltol=1e-3` over the configuration's
 1e-4; doc/simulator-settings.rst compares every figure that they feed at both settings
@@ -225,7 +233,7 @@ VRST and IBIAS at their levels within 1 us of the supplies. The trim DAC's refer
 (about 30 pF of sink gates) charges from the replica's current; the power-up bench ramps
 every source and ends, at slow and fast, in the same code within one as a calibration on
 a settled column, which stands for a CAL that comes late (row powerup, doc/power-up.rst).
-An earlier CAL is not characterised.
+Delays down to 0.6 us gave the same code at slow; at fast only 2 us was run.
 
 The comparator must only be clocked in calibration frames, because after a decision both
 hold nodes sit 110 to 170 mV low until the next track.
