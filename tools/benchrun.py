@@ -33,11 +33,11 @@ def inline(text):
     return "\n".join(lines)
 
 
-def variant(text, line, replacement, header, netlist):
+def variant(text, line, replacement, header, netlist, deck="the deck"):
     """The deck with its one parameter line replaced, after the corner's header and netlist."""
     title, body = text.split("\n", 1)
     if body.count(line) != 1:
-        raise BenchError(f"the deck must hold exactly one '{line}'")
+        raise BenchError(f"{deck} must hold exactly one '{line}'")
     body = body.replace(line, replacement)
     return f"{title}\n.include {header}\n.include {netlist}\n{inline(body)}\n"
 
@@ -56,7 +56,7 @@ def run_variants(deck, line, replacements):
         os.makedirs(run_folder, exist_ok=True)
         path = os.path.join(run_folder, "run.sp")
         with open(path, "w") as handle:
-            handle.write(variant(text, line, replacement, header, netlist))
+            handle.write(variant(text, line, replacement, header, netlist, deck))
         log = open(os.path.join(run_folder, "run.log"), "w")
         runs.append((subprocess.Popen(["ngspice", "-b", path], cwd=run_folder, stdout=log,
                                       stderr=subprocess.STDOUT), log, run_folder))
