@@ -107,3 +107,9 @@ model:
 
 clean:
 	rm -rf build
+
+# trim_sar through the OpenROAD flow, 2 cores, in build/flow; prints the flow's three figures
+.PHONY: flow
+flow:
+	rm -rf build/flow
+	bash tools/flow.sh build/flow

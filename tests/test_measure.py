@@ -318,3 +318,60 @@ class Powerup(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Flow(unittest.TestCase):
+    def case(self, name):
+        return os.path.join(ROOT, "tests", "cases", name)
+
+    def text(self, name):
+        with open(self.case(name)) as handle:
+            return handle.read()
+
+    def test_known_counts(self):
+        # two routing violations and three antenna nets, from the last count of each
+        derived = measure.flow(self.text("flow_route_drc.rpt"), self.text("flow_route.log"),
+                               {"setup_slack_ns": [41.25]}, {"hold_slack_ns": [-0.031]})
+        self.assertEqual(derived["violations"], 5)
+        self.assertEqual(derived["setup_slack_ns"], 41.25)
+        self.assertEqual(derived["hold_slack_ns"], -0.031)
+
+    def test_clean_route(self):
+        log = "[INFO DRT-0199]   Number of violations = 0.\n[INFO ANT-0002] Found 0 net violations.\n"
+        self.assertEqual(measure.route_violations("", log), 0)
+        self.assertEqual(measure.antenna_violations(log), 0)
+
+    def test_report_against_log(self):
+        # an empty or cut report must not pass for a clean route
+        with self.assertRaises(measure.MeasureError):
+            measure.route_violations("", self.text("flow_route.log"))
+        with self.assertRaises(measure.MeasureError):
+            measure.route_violations(self.text("flow_route_drc.rpt"), "[INFO DRT-0199]   Number of violations = 0.\n")
+
+    def test_missing_and_garbled_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.route_violations("", "Completing 100% with 0 violations.\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.antenna_violations("[INFO ANT-0001] Found 0 pin violations.\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.flow("", "[INFO DRT-0199]   Number of violations = 0.\n[INFO ANT-0002] Found 0 net violations.\n",
+                         {"setup_slack_ns": [None]}, {"hold_slack_ns": [0.1]})
+        with self.assertRaises(measure.MeasureError):
+            measure.flow("", "[INFO DRT-0199]   Number of violations = 0.\n[INFO ANT-0002] Found 0 net violations.\n",
+                         {}, {"hold_slack_ns": [0.1]})
+
+    def test_command_line(self):
+        files = [self.case(name) for name in
+                 ("flow_route_drc.rpt", "flow_route.log", "flow_route_drc.rpt", "flow_sta_slow.log", "flow_sta_fast.log")]
+        result = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "measure.py"), "flow"] + files,
+                                capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(measure.parse_figures(result.stdout),
+                         {"violations": [5.0], "setup_slack_ns": [41.25], "hold_slack_ns": [-0.031]})
+        missing = files[:2] + [self.case("no_such_report.log")] + files[3:]
+        result = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "measure.py"), "flow"] + missing,
+                                capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
+        result = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "measure.py"), "flow"] + files[:4],
+                                capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)

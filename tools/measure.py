@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Arithmetic on bench figures: column-sum gain fit, trim code decoding, residual checks, pixel linearity,
-and the code of a calibration straight after power-up against a late one.
+the code of a calibration straight after power-up against a late one, and the trim logic's flow reports.
 
 The benches print raw .meas results as 'name = number' lines. This module reads them
 from a bench log and prints the derived figures in the same form.
@@ -250,9 +250,48 @@ def powerup(early, late):
     return result
 
 
-def read_figures(path):
+ROUTE_VIOLATION = re.compile(r"^\s*violation type:", re.MULTILINE)
+ROUTE_TOTAL = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
+ANTENNA_NETS = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.")
+
+
+def route_violations(report, log):
+    """Detailed routing violations, from the router's report, checked against its log's last count.
+
+    An empty report is a clean route only when the log says so too."""
+    found = len(ROUTE_VIOLATION.findall(report))
+    totals = ROUTE_TOTAL.findall(log)
+    if not totals:
+        raise MeasureError("the routing log has no final violation count")
+    if int(totals[-1]) != found:
+        raise MeasureError(f"the routing report lists {found} violations, its log {totals[-1]}")
+    return found
+
+
+def antenna_violations(log):
+    """Nets that break the antenna rule in the last check of the routing log."""
+    counts = ANTENNA_NETS.findall(log)
+    if not counts:
+        raise MeasureError("the routing log has no antenna check")
+    return int(counts[-1])
+
+
+def flow(drc_report, route_log, setup_figures, hold_figures):
+    """The flow's violations and the worst slack of each corner's own timing run."""
+    return {
+        "violations": route_violations(drc_report, route_log) + antenna_violations(route_log),
+        "setup_slack_ns": need(setup_figures, "setup_slack_ns"),
+        "hold_slack_ns": need(hold_figures, "hold_slack_ns"),
+    }
+
+
+def read_text(path):
     with open(path) as handle:
-        return parse_figures(handle.read())
+        return handle.read()
+
+
+def read_figures(path):
+    return parse_figures(read_text(path))
 
 
 def print_figures(derived):
@@ -262,10 +301,20 @@ def print_figures(derived):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=("column", "cal", "pixel", "powerup"))
-    parser.add_argument("logs", nargs="+", help="bench logs with the raw figures (column: one for each pattern; powerup: early, then late)")
+    parser.add_argument("kind", choices=("column", "cal", "pixel", "powerup", "flow"))
+    parser.add_argument("logs", nargs="+", help="bench logs with the raw figures (column: one for each pattern; "
+                        "powerup: early, then late; flow: routing DRC report, routing log, antenna report, "
+                        "slow and fast timing logs)")
     args = parser.parse_args(argv)
     try:
+        if args.kind == "flow":
+            if len(args.logs) != 5:
+                raise MeasureError("the flow is read from five files")
+            drc, route, antenna, setup, hold = args.logs
+            # the antenna report must exist, although the log's count is the one read
+            read_text(antenna)
+            print_figures(flow(read_text(drc), read_text(route), read_figures(setup), read_figures(hold)))
+            return 0
         runs = [read_figures(path) for path in args.logs]
         if args.kind == "column":
             derived = column(runs)

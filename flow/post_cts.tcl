@@ -1,0 +1,6 @@
+# I/O budgets again, now against the built tree, then the timing repair that CTS skipped
+set ::clock_tree_built 1
+read_sdc $::env(TRIM_SAR_SDC)
+repair_timing_helper
+detailed_placement
+check_placement -verbose
