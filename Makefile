@@ -113,3 +113,8 @@ clean:
 flow:
 	rm -rf build/flow
 	bash tools/flow.sh build/flow
+
+# small-signal noise of the integrator and the estimate of one read, at every corner
+.PHONY: noise
+noise: build
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt,slow,fast
