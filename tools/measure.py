@@ -188,12 +188,12 @@ def weight_label(weight_s):
     return f"{tenths // 10}u{tenths % 10}"
 
 
-def pixel(figures):
-    """One gain over the weight and drop plane, and the worst product error after it.
+def plane_errors(figures):
+    """One gain over the weight and drop plane, and the product error at every lit point.
 
     The product at each point is the pixel current less the dark current at the same weight,
-    because the trim removes the dark part. The worst error is given for one pixel and for a
-    column of four pixels at that point, the sum that the column's budget is written for.
+    because the trim removes the dark part. Returns the figures of each weight, the gain, and
+    (weight, drop from dark, error in %FS of one pixel) for every lit point.
     """
     by_weight = {}
     for weight, drop, current in plane_points(figures):
@@ -224,8 +224,14 @@ def pixel(figures):
 
     gain = fit_gain(measured, ideal)
     errors = errors_pct(measured, ideal, gain)
-    worst_error = worst(errors)
-    worst_weight, worst_drop = where[errors.index(worst_error)]
+    return result, gain, [(weight, drop, error) for (weight, drop), error in zip(where, errors)]
+
+
+def pixel(figures):
+    """The plane's gain and the worst product error after it, for one pixel and for a column of
+    four pixels at that point, the sum that the column's budget is written for."""
+    result, gain, points = plane_errors(figures)
+    worst_weight, worst_drop, worst_error = max(points, key=lambda point: abs(point[2]))
     result["gain_pct"] = gain * 100
     result["product_err_max_pct"] = abs(worst_error)
     result["lin_err_max_pct"] = abs(worst_error) * PIXELS
