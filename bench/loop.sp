@@ -133,6 +133,7 @@ while case < 9
   end
   let loop_db = db(loop_gain)
   let loop_deg = 180/pi*cph(loop_gain)
+  wrdata loop_case$&case loop_db loop_deg
   let ugf = 0
   let phase = 1e9
   let low = loop_db[40]

@@ -83,6 +83,7 @@ xcnn vhold 0 cap_cmim w=3.6u l=3.6u
 set num_threads=1
 save vint vhold vref track vddd
 tran 0.1n 3.85u 0 0.2n
+wrdata settle_wave v(vhold) v(vref) v(track) v(vint)
 
 * Settling of frame k: from TRACK crossing half the logic supply upwards to the last
 * crossing of either edge of a 2.5 mV band around VHOLD 1 ns before TRACK falls. A frame
