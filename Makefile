@@ -118,3 +118,13 @@ flow:
 .PHONY: noise
 noise: build
 	$(SIGNOFF) sim $(CONFIG) noise --corner tt,slow,fast
+
+# datasheet plots from a finished signoff run folder (the one that holds spec/); needs matplotlib and numpy
+RUN ?= build/signoff/cedmaccolumn
+.PHONY: datasheet-plots
+datasheet-plots:
+	$(PLOT_PYTHON) tools/plot_sums.py $(RUN) doc/plots/column_sums.png
+	$(PLOT_PYTHON) tools/plot_linearity.py $(RUN) doc/plots/pixel_linearity.png
+	$(PLOT_PYTHON) tools/plot_residuals.py $(RUN) doc/plots/residual_offsets.png
+	$(PLOT_PYTHON) tools/plot_settle.py $(RUN) doc/plots/hold_settling.png
+	$(PLOT_PYTHON) tools/plot_loop.py $(RUN) doc/plots/loop_gain.png
