@@ -1,0 +1,90 @@
+Trim logic through the OpenROAD flow
+====================================
+
+The trim search (``rtl/trim_sar.sv``) is taken from RTL to a routed block by the stock
+OpenROAD-flow-scripts on ihp-sg13g2, with sg13g2_stdcell. ``tools/flow.sh`` runs the flow
+in a folder of its own, then runs OpenSTA once at each corner on the final database and
+reads the flow's reports. The flow bench of the models configuration calls it, and
+``make flow`` runs it alone in build/flow.
+
+Settings
+--------
+
+The design configuration is ``flow/config.mk`` and the constraints ``flow/trim_sar.sdc``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - setting
+     - value
+   * - clock
+     - clk at 10 MHz (100 ns), 0.2 ns setup and 0.05 ns hold uncertainty
+   * - derate
+     - 5% on every cell and net delay, early and late, in the SDC, so the flow repairs
+       against it too
+   * - corners
+     - CORNERS = slow fast: sg13g2_stdcell_slow_1p08V_125C and sg13g2_stdcell_fast_1p32V_m40C
+   * - I/O budgets
+     - inputs 30 ns late and 0 ns early, outputs 20 ns and 0 ns, counted from the clock
+       tree's mean arrival (``at_mean_arrival`` from signoff's sdc.tcl); inputs driven by
+       sg13g2_buf_1 and outputs loaded with 10 fF, as in ``ip/trim_sar_io.spice``
+   * - repair
+     - timing repaired once after the clock tree, with the SDC read again there
+       (``flow/post_cts.tcl``); hold margin 0.25 ns, setup margin 0.5 ns
+   * - clock tree
+     - clusters of 8 at most, buffers every 100 um
+   * - floorplan
+     - 35% utilisation, placement density 0.60
+   * - routing
+     - Metal2 to Metal5 on the cells' 0.48 x 0.42 um grid, layer adjustment 0.3
+   * - fillers
+     - sg13g2_fill_1 and sg13g2_fill_2 only
+   * - seed
+     - OR_SEED = 7 for the detailed router; the other steps are deterministic
+   * - cores
+     - NUM_CORES = 2
+
+The inputs CAL, EXP and RD pass through two-stage synchronisers and RST_N is an
+asynchronous reset, but all of them come from logic on the same clock, so each keeps a
+budget rather than a false path.
+
+Figures
+-------
+
+``flow/sta.tcl`` reads 6_final.odb with one Liberty corner, extracts the routed wiring with
+the platform's OpenRCX rules, scales it by 1.1 at slow and 0.9 at fast, reads the SDC and
+reports the worst slack over all path groups, including recovery and removal of the reset.
+``tools/measure.py flow`` adds the detailed router's violations (5_route_drc.rpt, checked
+against the router's last count in its log) and the antenna nets of the last check after
+routing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - row
+     - limit
+     - value
+   * - flow.violations
+     - flow_violations
+     - at most 0
+     - 0
+   * - flow.setup_slack_ns (slow, derated)
+     - flow_setup
+     - at least 0
+     - 66.62 ns
+   * - flow.hold_slack_ns (fast, derated)
+     - flow_hold
+     - at least 0
+     - 0.186 ns
+
+These come from ``signoff sim signoff/cedmaccolumn.toml flow --corner tt`` on commit
+fd2ed2f, the same to the last digit as two runs of ``tools/flow.sh`` before it. The worst
+setup path runs from OVER, after its 30 ns input budget, into the trim register. The worst
+hold path is the feedback of a search register onto itself (result[5]) at fast, and the
+reset's removal check has 0.314 ns. The block holds 260 cells after synthesis and
+5429 um² of cells after repair (47% of the core), including 57 hold buffers.
+Under ``signoff sim`` the bench took 103 s of wall time and 127 s of CPU time (user and
+system), and ``make flow`` alone 79 s and 96 s, both measured with /usr/bin/time while other
+work shared the machine.
