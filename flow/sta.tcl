@@ -7,8 +7,6 @@ set checks {slow {max setup_slack_ns} fast {min hold_slack_ns}}
 set rc_scale {slow 1.1 fast 0.9}
 lassign [dict get $checks $corner] path_delay figure
 
-read_lef $platform/lef/sg13g2_tech.lef
-read_lef $platform/lef/sg13g2_stdcell.lef
 read_db $::env(FLOW_RESULTS)/6_final.odb
 read_liberty $platform/lib/[dict get $libraries $corner]
 
