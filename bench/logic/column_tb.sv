@@ -1,0 +1,503 @@
+`timescale 1ns/1ps
+// Self-checking testbench of the trim search around the real-number column model.
+// Every check prints what it expected and what it got; the figures are the failed checks and
+// the listed misses. Expected codes and reads come from the model's own equations, evaluated
+// here with the instance's parameters, so a fitted parameter set can be checked too.
+
+module column_tb;
+
+    localparam real CLOCK_PERIOD = 100.0;
+    localparam real WINDOW = 1e-6;
+    localparam real FULL_SCALE_A = 5.28e-6;
+    localparam int  FRAME_CYCLES = 15;
+    localparam int  CAL_FRAMES = 9;
+    localparam int  TIMEOUT_CYCLES = 400;
+
+    // The sink instance's DAC draws an extra 110 nA at every code, so that a dark column can
+    // sit below the trim range, which the pixels alone can never reach.
+    localparam real SINK_ZERO = 110e-9;
+
+    // supplies and references
+    real vdd = 1.2, vddd = 1.2, vss = 0.0, ibias = 1e-6;
+    real vcol = 0.35, vcolp = 0.35, vtop = 0.8;
+    real vrst;
+    initial vrst = vdd - 0.5;
+
+    logic clk = 1'b0, rst_n = 1'b0, cal = 1'b0, exposure = 1'b0, rd = 1'b0;
+    real  pd [4];
+    real  weight [4];
+
+    always #(CLOCK_PERIOD / 2) clk = !clk;
+
+    // main instance and its copy with the extra sink
+    real        vhold, vref, sink_vhold, sink_vref;
+    logic [5:0] trim, sink_trim;
+    logic       cal_done, cal_err, sink_done, sink_err;
+
+    column_model #(
+`include "column_model_params.svh"
+    ) dut (
+        .VDD(vdd), .VSS(vss), .VDDD(vddd), .IBIAS(ibias), .VCOL(vcol), .VCOLP(vcolp),
+        .VTOP(vtop), .VRST(vrst), .CLK(clk), .RST_N(rst_n), .CAL(cal), .EXP(exposure),
+        .RD(rd), .VHOLD(vhold), .VREF(vref), .TRIM(trim), .CAL_DONE(cal_done),
+        .CAL_ERR(cal_err), .PD1(pd[0]), .PD2(pd[1]), .PD3(pd[2]), .PD4(pd[3]),
+        .G1(weight[0]), .G2(weight[1]), .G3(weight[2]), .G4(weight[3])
+    );
+
+    column_model #(
+`include "column_model_params.svh"
+    ) dut_sink (
+        .VDD(vdd), .VSS(vss), .VDDD(vddd), .IBIAS(ibias), .VCOL(vcol), .VCOLP(vcolp),
+        .VTOP(vtop), .VRST(vrst), .CLK(clk), .RST_N(rst_n), .CAL(cal), .EXP(exposure),
+        .RD(rd), .VHOLD(sink_vhold), .VREF(sink_vref), .TRIM(sink_trim),
+        .CAL_DONE(sink_done), .CAL_ERR(sink_err), .PD1(pd[0]), .PD2(pd[1]), .PD3(pd[2]),
+        .PD4(pd[3]), .G1(weight[0]), .G2(weight[1]), .G3(weight[2]), .G4(weight[3])
+    );
+
+    defparam dut_sink.DAC_ZERO = SINK_ZERO;
+
+    // test patterns, weights in uS and drops in V
+    real pattern_weight [4][4] = '{'{4.40, 1.05, 3.88, 5.52}, '{2.00, 6.00, 3.80, 4.40},
+                                   '{2.90, 5.28, 3.00, 3.80}, '{2.48, 5.50, 1.12, 5.20}};
+    real pattern_drop [4][4] = '{'{0.100, 0.200, 0.250, 0.125}, '{0.200, 0.105, 0.050, 0.200},
+                                 '{0.100, 0.250, 0.200, 0.250}, '{0.250, 0.080, 0.250, 0.025}};
+
+    // bookkeeping
+    int checks = 0, failures = 0, known_misses = 0;
+
+    function automatic string verdict(input bit ok);
+        return ok ? "pass" : "FAIL";
+    endfunction
+
+    task automatic check_int(input string name, input int expected, input int got);
+        checks++;
+        if (expected != got)
+            failures++;
+        $display("check %s: expected %0d, got %0d, %s", name, expected, got, verdict(expected == got));
+    endtask
+
+    task automatic check_bit(input string name, input logic expected, input logic got);
+        checks++;
+        if (got !== expected)
+            failures++;
+        $display("check %s: expected %b, got %b, %s", name, expected, got, verdict(got === expected));
+    endtask
+
+    task automatic check_current(input string name, input real expected, input real tolerance,
+                                 input real got, input string basis);
+        bit ok;
+        ok = got >= expected - tolerance && got <= expected + tolerance;
+        checks++;
+        if (!ok)
+            failures++;
+        $display("check %s: expected %.4f uA (%s) within %.4f uA, got %.4f uA, %s",
+                 name, expected * 1e6, basis, tolerance * 1e6, got * 1e6, verdict(ok));
+    endtask
+
+    // model equations, with the main instance's parameters
+    function automatic real vsg(input real current);
+        return dut.PIXEL_VSG + dut.PIXEL_SLOPE * $ln(current / 1e-6) + dut.PIXEL_RES * current;
+    endfunction
+
+    // Newton's method from below the root: the residual is convex and falling in the
+    // current, so every step stays below the root and none reaches the log of a negative.
+    function automatic real pixel_current(input real g, input real vpd);
+        real current, residual, slope;
+        if (g <= 0.0 || vdd - vpd <= 0.0)
+            return 0.0;
+        current = 1e-15;
+        for (int step = 0; step < 200; step++) begin
+            residual = g * (vdd - vpd - vsg(current)) - current;
+            slope = -g * (dut.PIXEL_SLOPE / current + dut.PIXEL_RES) - 1.0;
+            current = current - residual / slope;
+        end
+        return current;
+    endfunction
+
+    // equal weights that give a dark current, each pixel a quarter of it
+    function automatic real weight_for(input real dark);
+        real share;
+        if (dark <= 0.0)
+            return 0.0;
+        share = dark / 4.0;
+        return share / (vdd - vrst - vsg(share));
+    endfunction
+
+    function automatic real dac(input int code, input bit sink, input real zero);
+        return zero + (code[0] ? dut.DAC_BIT0 : 0.0) + (code[1] ? dut.DAC_BIT1 : 0.0)
+             + (code[2] ? dut.DAC_BIT2 : 0.0) + (code[3] ? dut.DAC_BIT3 : 0.0)
+             + (code[4] ? dut.DAC_BIT4 : 0.0) + (code[5] ? dut.DAC_BIT5 : 0.0)
+             + (sink ? dut.DAC_HALF : 0.0);
+    endfunction
+
+    // Net column current at which the comparator turns over, from the integrator's offset,
+    // the sampler's pedestal and the comparator's offset. Zero with the design values.
+    function automatic real threshold();
+        return (dut.INTEG_OFFSET + (dut.PEDESTAL - dut.COMP_OFFSET) / (1.0 + dut.PEDESTAL_SLOPE))
+               * dut.CF / (dut.INTEG_GAIN * WINDOW);
+    endfunction
+
+    // a held result as the net current it stands for, against the comparator's zero
+    function automatic real read_current(input real held, input real reference);
+        return (dut.COMP_OFFSET - (held - reference)) / (1.0 + dut.PEDESTAL_SLOPE)
+               * dut.CF / (dut.INTEG_GAIN * WINDOW);
+    endfunction
+
+    // the code that a correct search finds for a dark current, against the given DAC zero
+    function automatic int search_code(input real dark, input real zero);
+        int code;
+        code = 0;
+        for (int bit_index = 5; bit_index >= 0; bit_index--)
+            if (dark - dac(code | (1 << bit_index), 1'b0, zero) >= threshold())
+                code = code | (1 << bit_index);
+        return code;
+    endfunction
+
+    // dark current that puts the offset a share of one step above a code
+    function automatic real dark_above(input int code, input real share, input real zero);
+        real step;
+        step = code < 63 ? dac(code + 1, 1'b0, zero) - dac(code, 1'b0, zero) : dut.DAC_BIT0;
+        return threshold() + dac(code, 1'b0, zero) + share * step;
+    endfunction
+
+    // stimulus
+    task automatic set_dark(input real dark);
+        for (int k = 0; k < 4; k++) begin
+            weight[k] = weight_for(dark);
+            pd[k] = vrst;
+        end
+    endtask
+
+    task automatic clocks(input int count);
+        repeat (count) @(posedge clk);
+    endtask
+
+    // Inputs move on the falling clock edge, half a cycle away from the registers.
+    typedef enum {CAL, EXP, RD} request_t;
+
+    task automatic drive(input request_t line, input logic level);
+        case (line)
+            CAL: cal = level;
+            EXP: exposure = level;
+            RD:  rd = level;
+        endcase
+    endtask
+
+    task automatic pulse(input request_t line);
+        @(negedge clk);
+        drive(line, 1'b1);
+        clocks(3);
+        @(negedge clk);
+        drive(line, 1'b0);
+    endtask
+
+    task automatic reset_column();
+        @(negedge clk);
+        rst_n = 1'b0;
+        clocks(2);
+        @(negedge clk);
+        rst_n = 1'b1;
+        clocks(2);
+    endtask
+
+    // CAL, then wait for CAL_DONE by count; the number of cycles is returned
+    task automatic calibrate(output int cycles);
+        pulse(CAL);
+        cycles = 4;
+        while (!cal_done && cycles < TIMEOUT_CYCLES) begin
+            @(posedge clk);
+            #1;
+            cycles++;
+        end
+        clocks(2);
+    endtask
+
+    // EXP, an exposure of ten cycles, RD, and the held result just after TRACK falls
+    task automatic read_frame(output real current);
+        int waited;
+        pulse(EXP);
+        clocks(10);
+        pulse(RD);
+        waited = 0;
+        while (dut.logic_core.state != 2'd3 && waited < TIMEOUT_CYCLES) begin
+            @(posedge clk);
+            waited++;
+        end
+        @(negedge dut.track);
+        #1;
+        current = read_current(vhold, vref);
+        clocks(4);
+    endtask
+
+    task automatic light(input int pattern);
+        for (int k = 0; k < 4; k++)
+            pd[k] = vrst - pattern_drop[pattern][k];
+    endtask
+
+    task automatic darken();
+        for (int k = 0; k < 4; k++)
+            pd[k] = vrst;
+    endtask
+
+    // one wrong decision, forced on the comparator output in one search frame
+    logic wrong_decision;
+
+    task automatic flip_decision(input int frame);
+        forever begin
+            @(posedge dut.latch);
+            if (dut.logic_core.frame == frame)
+                break;
+        end
+        #(dut.COMP_DELAY + 1.0);
+        wrong_decision = !dut.over;
+        force dut.over = wrong_decision;
+        @(posedge clk);
+        #1;
+        release dut.over;
+    endtask
+
+    // requests that reach the sequencer during a calibration or a read
+    int requests_in_cal = 0, requests_in_read = 0;
+
+    always @(posedge clk) begin
+        if (dut.logic_core.cal_request || dut.logic_core.exp_request || dut.logic_core.rd_request) begin
+            if (dut.logic_core.state == 2'd2)
+                requests_in_cal++;
+            if (dut.logic_core.state == 2'd3)
+                requests_in_read++;
+        end
+    end
+
+    int   reference_code;
+    real  reference_read;
+    logic captured_half;
+    int   captured_code;
+
+    // TRIM and the sink during the verify frame of the running calibration
+    task automatic capture_verify();
+        forever begin
+            @(posedge dut.flip);
+            if (dut.logic_core.state == 2'd2 && dut.logic_core.frame == 4'd7)
+                break;
+        end
+        captured_code = trim;
+        captured_half = dut.half;
+    endtask
+
+    initial begin : cases
+        int cycles, expected_code, reference_cycles;
+        real dark, ideal, products, got, lit;
+        string name;
+
+        darken();
+        for (int k = 0; k < 4; k++)
+            weight[k] = 0.0;
+        clocks(3);
+        reset_column();
+
+        // test patterns: calibration with the weights, then a read
+        for (int pattern = 0; pattern < 4; pattern++) begin
+            dark = 0.0;
+            ideal = 0.0;
+            products = 0.0;
+            for (int k = 0; k < 4; k++) begin
+                weight[k] = pattern_weight[pattern][k] * 1e-6;
+                dark += pixel_current(weight[k], vrst);
+                lit = pixel_current(weight[k], vrst - pattern_drop[pattern][k]);
+                ideal += weight[k] * pattern_drop[pattern][k];
+                products += lit - pixel_current(weight[k], vrst);
+            end
+            darken();
+            expected_code = search_code(dark, dut.DAC_ZERO);
+            calibrate(cycles);
+            name = $sformatf("pattern%0d", pattern + 1);
+            check_bit({name, ".cal_done"}, 1'b1, cal_done);
+            check_bit({name, ".cal_err"}, 1'b0, cal_err);
+            check_int({name, ".code"}, expected_code, trim);
+            light(pattern);
+            read_frame(got);
+            darken();
+            check_current({name, ".read"}, products, dut.DAC_HALF, got,
+                          $sformatf("ideal sum %.4f uA less %.4f uA that Vsg(I) takes, half an LSB of trim",
+                                    ideal * 1e6, (ideal - products) * 1e6));
+            if (pattern == 1) begin
+                reference_code = trim;
+                reference_read = got;
+                reference_cycles = cycles;
+            end
+        end
+
+        // every final code, the offset 0.3 of a step above it
+        for (int code = 0; code < 64; code++) begin
+            set_dark(dark_above(code, 0.3, dut.DAC_ZERO));
+            calibrate(cycles);
+            check_int($sformatf("code%0d.code", code), code, trim);
+            check_bit($sformatf("code%0d.cal_err", code), 1'b0, cal_err);
+        end
+
+        // 20.99 LSB: code 20, verify at 21 with the half-LSB sink
+        set_dark(dark_above(20, 0.99, dut.DAC_ZERO));
+        fork
+            calibrate(cycles);
+            capture_verify();
+        join
+        check_int("lsb20_99.code", 20, trim);
+        check_int("lsb20_99.verify_code", 21, captured_code);
+        check_bit("lsb20_99.verify_half", 1'b1, captured_half);
+        check_bit("lsb20_99.cal_err", 1'b0, cal_err);
+
+        // both ends of the range and beyond them
+        set_dark(dark_above(0, 0.3, dut.DAC_ZERO));
+        calibrate(cycles);
+        check_int("range_low.code", 0, trim);
+        check_bit("range_low.cal_err", 1'b0, cal_err);
+
+        set_dark(dark_above(63, 0.3, dut.DAC_ZERO));
+        calibrate(cycles);
+        check_int("range_high.code", 63, trim);
+        check_bit("range_high.cal_err", 1'b0, cal_err);
+
+        set_dark(dark_above(63, 1.5, dut.DAC_ZERO));
+        calibrate(cycles);
+        check_int("above_range.code", 63, trim);
+        check_bit("above_range.cal_err", 1'b1, cal_err);
+
+        set_dark(dark_above(63, 6.0, dut.DAC_ZERO));
+        calibrate(cycles);
+        check_int("far_above_range.code", 63, trim);
+        check_bit("far_above_range.cal_err", 1'b1, cal_err);
+
+        // below the range on the sink instance: 0.3 of an LSB, then no pixel current at all
+        set_dark(dark_above(0, -0.3, SINK_ZERO));
+        calibrate(cycles);
+        check_int("below_range.code", 0, sink_trim);
+        check_bit("below_range.cal_err", 1'b1, sink_err);
+
+        set_dark(0.0);
+        calibrate(cycles);
+        check_int("far_below_range.code", 0, sink_trim);
+        check_bit("far_below_range.cal_err", 1'b1, sink_err);
+
+        // One search decision forced wrong, 33.3 LSB dark. Dropping bit 5 leaves 31, whose
+        // verify frame reads under-trimmed, so CAL_ERR must rise.
+        set_dark(dark_above(33, 0.3, dut.DAC_ZERO));
+        fork
+            calibrate(cycles);
+            flip_decision(1);
+        join
+        $display("note wrong_drop: code %0d after bit 5 was dropped", trim);
+        check_bit("wrong_drop.cal_err", 1'b1, cal_err);
+
+        // Keeping bit 4 wrongly leaves code 48, 14.7 LSB above the offset. The verify frame at
+        // 49 with the sink reads over-trimmed as it should, so nothing flags it: a listed miss.
+        fork
+            calibrate(cycles);
+            flip_decision(2);
+        join
+        if (cal_err === 1'b1) begin
+            $display("miss wrong_keep.cal_err: expected 1, got 1 (code %0d), no longer missed", trim);
+        end else begin
+            known_misses++;
+            $display("miss wrong_keep.cal_err: expected 1, got %b (code %0d, offset 33.3 LSB), listed miss",
+                     cal_err, trim);
+        end
+
+        // EXP, RD and CAL during a calibration
+        for (int k = 0; k < 4; k++)
+            weight[k] = pattern_weight[1][k] * 1e-6;
+        darken();
+        requests_in_cal = 0;
+        fork
+            calibrate(cycles);
+            begin
+                clocks(2 * FRAME_CYCLES + 5);
+                pulse(EXP);
+                clocks(FRAME_CYCLES);
+                pulse(RD);
+                clocks(FRAME_CYCLES + 3);
+                pulse(CAL);
+                clocks(2 * FRAME_CYCLES);
+                pulse(RD);
+            end
+        join
+        check_int("inputs_in_cal.requests_seen", 4, requests_in_cal);
+        check_int("inputs_in_cal.code", reference_code, trim);
+        check_bit("inputs_in_cal.cal_err", 1'b0, cal_err);
+        check_int("inputs_in_cal.cycles", reference_cycles, cycles);
+        clocks(2 * FRAME_CYCLES);
+        check_bit("inputs_in_cal.idle_after", 1'b0, dut.sel);
+
+        // CAL, EXP and RD during a read
+        light(1);
+        requests_in_read = 0;
+        fork
+            read_frame(got);
+            begin
+                wait (dut.logic_core.state == 2'd3);
+                clocks(1);
+                pulse(CAL);
+                pulse(EXP);
+                pulse(RD);
+            end
+        join
+        darken();
+        check_int("inputs_in_read.requests_seen", 3, requests_in_read);
+        check_current("inputs_in_read.read", reference_read, 1e-4 * FULL_SCALE_A, got,
+                      "the undisturbed read of pattern 2");
+        clocks(2 * FRAME_CYCLES);
+        check_bit("inputs_in_read.cal_done", 1'b1, cal_done);
+        check_int("inputs_in_read.code", reference_code, trim);
+        check_bit("inputs_in_read.idle_after", 1'b0, dut.sel);
+
+        // a second CAL recalibrates to the same code
+        fork
+            calibrate(cycles);
+            begin
+                clocks(3 * FRAME_CYCLES);
+                check_bit("second_cal.done_low_during", 1'b0, cal_done);
+            end
+        join
+        check_int("second_cal.code", reference_code, trim);
+        check_bit("second_cal.cal_err", 1'b0, cal_err);
+        check_bit("second_cal.cal_done", 1'b1, cal_done);
+
+        // RST_N in the middle of a calibration, off the clock edge
+        pulse(CAL);
+        clocks(4 * FRAME_CYCLES + 6);
+        #(CLOCK_PERIOD / 4);
+        rst_n = 1'b0;
+        #1;
+        check_int("reset_in_cal.trim", 0, trim);
+        check_bit("reset_in_cal.cal_done", 1'b0, cal_done);
+        check_bit("reset_in_cal.cal_err", 1'b0, cal_err);
+        check_bit("reset_in_cal.sel", 1'b0, dut.sel);
+        check_bit("reset_in_cal.prst_n", 1'b0, dut.prst_n);
+        check_bit("reset_in_cal.pre", 1'b1, dut.pre);
+        check_bit("reset_in_cal.rst", 1'b1, dut.rst);
+        check_bit("reset_in_cal.flip", 1'b0, dut.flip);
+        check_bit("reset_in_cal.track", 1'b0, dut.track);
+        check_bit("reset_in_cal.latch", 1'b0, dut.latch);
+        check_bit("reset_in_cal.half", 1'b0, dut.half);
+        clocks(3);
+        @(negedge clk);
+        rst_n = 1'b1;
+        clocks(2);
+        calibrate(cycles);
+        check_int("reset_in_cal.code_after", reference_code, trim);
+        check_bit("reset_in_cal.cal_done_after", 1'b1, cal_done);
+        check_bit("reset_in_cal.cal_err_after", 1'b0, cal_err);
+
+        $display("checks = %0d", checks);
+        $display("known_misses = %0d", known_misses);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    // a hung sequence ends the run without the figures, so the bench fails
+    initial begin
+        #(5e6);
+        $display("column_tb: no end by 5 ms of simulated time");
+        $fatal(1);
+    end
+
+endmodule
