@@ -24,12 +24,12 @@ class BenchError(Exception):
     pass
 
 
-def simulate(name, sources, folder, include=None):
+def simulate(name, sources, folder, include=()):
     """Compiles and runs one testbench in folder; returns its output."""
     binary = os.path.join(folder, f"{name}.vvp")
     command = ["iverilog", "-g2012", "-o", binary]
-    if include:
-        command += ["-I", include]
+    for path in include:
+        command += ["-I", path]
     compiled = subprocess.run(command + sources, capture_output=True, text=True)
     if compiled.returncode != 0:
         raise BenchError(f"{name} does not compile:\n{compiled.stdout}{compiled.stderr}")
@@ -50,7 +50,7 @@ def main(argv=None):
     try:
         model_params.write_include(args.params, os.path.join(folder, "column_model_params.svh"))
         output = simulate("column_tb", [TRIM_SAR, MODEL, os.path.join(BENCHES, "column_tb.sv")],
-                          folder, include=folder)
+                          folder, include=(folder, BENCHES))
         output += simulate("reset_tb", [TRIM_SAR, os.path.join(BENCHES, "reset_tb.sv")], folder)
     except (OSError, model_params.ParameterError, BenchError) as failure:
         print(f"logic bench: {failure}", file=sys.stderr)

@@ -10,7 +10,6 @@ module column_tb;
     localparam real WINDOW = 1e-6;
     localparam real FULL_SCALE_A = 5.28e-6;
     localparam int  FRAME_CYCLES = 15;
-    localparam int  CAL_FRAMES = 9;
     localparam int  TIMEOUT_CYCLES = 400;
 
     // The sink instance's DAC draws an extra 110 nA at every code, so that a dark column can
@@ -18,10 +17,10 @@ module column_tb;
     localparam real SINK_ZERO = 110e-9;
 
     // supplies and references
-    real vdd = 1.2, vddd = 1.2, vss = 0.0, ibias = 1e-6;
-    real vcol = 0.35, vcolp = 0.35, vtop = 0.8;
-    real vrst;
-    initial vrst = vdd - 0.5;
+    localparam real SUPPLY = 1.2;
+
+    real vdd = SUPPLY, vddd = SUPPLY, vss = 0.0, ibias = 1e-6;
+    real vcol = 0.35, vcolp = 0.35, vtop = 0.8, vrst = SUPPLY - 0.5;
 
     logic clk = 1'b0, rst_n = 1'b0, cal = 1'b0, exposure = 1'b0, rd = 1'b0;
     real  pd [4];
@@ -83,160 +82,24 @@ module column_tb;
         $display("check %s: expected %b, got %b, %s", name, expected, got, verdict(got === expected));
     endtask
 
-    task automatic check_current(input string name, input real expected, input real tolerance,
-                                 input real got, input string basis);
+    task automatic check_current(input string name, input real expected, input string basis,
+                                 input real tolerance, input string reason, input real got);
         bit ok;
         ok = got >= expected - tolerance && got <= expected + tolerance;
         checks++;
         if (!ok)
             failures++;
-        $display("check %s: expected %.4f uA (%s) within %.4f uA, got %.4f uA, %s",
-                 name, expected * 1e6, basis, tolerance * 1e6, got * 1e6, verdict(ok));
+        $display("check %s: expected %.4f uA (%s) within %.4f uA (%s), got %.4f uA, %s",
+                 name, expected * 1e6, basis, tolerance * 1e6, reason, got * 1e6, verdict(ok));
     endtask
 
-    // model equations, with the main instance's parameters
-    function automatic real vsg(input real current);
-        return dut.PIXEL_VSG + dut.PIXEL_SLOPE * $ln(current / 1e-6) + dut.PIXEL_RES * current;
-    endfunction
+`include "model_equations.svh"
 
-    // Newton's method from below the root: the residual is convex and falling in the
-    // current, so every step stays below the root and none reaches the log of a negative.
-    function automatic real pixel_current(input real g, input real vpd);
-        real current, residual, slope;
-        if (g <= 0.0 || vdd - vpd <= 0.0)
-            return 0.0;
-        current = 1e-15;
-        for (int step = 0; step < 200; step++) begin
-            residual = g * (vdd - vpd - vsg(current)) - current;
-            slope = -g * (dut.PIXEL_SLOPE / current + dut.PIXEL_RES) - 1.0;
-            current = current - residual / slope;
-        end
-        return current;
-    endfunction
-
-    // equal weights that give a dark current, each pixel a quarter of it
-    function automatic real weight_for(input real dark);
-        real share;
-        if (dark <= 0.0)
-            return 0.0;
-        share = dark / 4.0;
-        return share / (vdd - vrst - vsg(share));
-    endfunction
-
-    function automatic real dac(input int code, input bit sink, input real zero);
-        return zero + (code[0] ? dut.DAC_BIT0 : 0.0) + (code[1] ? dut.DAC_BIT1 : 0.0)
-             + (code[2] ? dut.DAC_BIT2 : 0.0) + (code[3] ? dut.DAC_BIT3 : 0.0)
-             + (code[4] ? dut.DAC_BIT4 : 0.0) + (code[5] ? dut.DAC_BIT5 : 0.0)
-             + (sink ? dut.DAC_HALF : 0.0);
-    endfunction
-
-    // Net column current at which the comparator turns over, from the integrator's offset,
-    // the sampler's pedestal and the comparator's offset. Zero with the design values.
-    function automatic real threshold();
-        return (dut.INTEG_OFFSET + (dut.PEDESTAL - dut.COMP_OFFSET) / (1.0 + dut.PEDESTAL_SLOPE))
-               * dut.CF / (dut.INTEG_GAIN * WINDOW);
-    endfunction
-
-    // a held result as the net current it stands for, against the comparator's zero
-    function automatic real read_current(input real held, input real reference);
-        return (dut.COMP_OFFSET - (held - reference)) / (1.0 + dut.PEDESTAL_SLOPE)
-               * dut.CF / (dut.INTEG_GAIN * WINDOW);
-    endfunction
-
-    // the code that a correct search finds for a dark current, against the given DAC zero
-    function automatic int search_code(input real dark, input real zero);
-        int code;
-        code = 0;
-        for (int bit_index = 5; bit_index >= 0; bit_index--)
-            if (dark - dac(code | (1 << bit_index), 1'b0, zero) >= threshold())
-                code = code | (1 << bit_index);
-        return code;
-    endfunction
-
-    // dark current that puts the offset a share of one step above a code
-    function automatic real dark_above(input int code, input real share, input real zero);
-        real step;
-        step = code < 63 ? dac(code + 1, 1'b0, zero) - dac(code, 1'b0, zero) : dut.DAC_BIT0;
-        return threshold() + dac(code, 1'b0, zero) + share * step;
-    endfunction
-
-    // stimulus
-    task automatic set_dark(input real dark);
-        for (int k = 0; k < 4; k++) begin
-            weight[k] = weight_for(dark);
-            pd[k] = vrst;
-        end
-    endtask
-
-    task automatic clocks(input int count);
-        repeat (count) @(posedge clk);
-    endtask
-
-    // Inputs move on the falling clock edge, half a cycle away from the registers.
-    typedef enum {CAL, EXP, RD} request_t;
-
-    task automatic drive(input request_t line, input logic level);
-        case (line)
-            CAL: cal = level;
-            EXP: exposure = level;
-            RD:  rd = level;
-        endcase
-    endtask
-
-    task automatic pulse(input request_t line);
-        @(negedge clk);
-        drive(line, 1'b1);
-        clocks(3);
-        @(negedge clk);
-        drive(line, 1'b0);
-    endtask
-
-    task automatic reset_column();
-        @(negedge clk);
-        rst_n = 1'b0;
-        clocks(2);
-        @(negedge clk);
-        rst_n = 1'b1;
-        clocks(2);
-    endtask
-
-    // CAL, then wait for CAL_DONE by count; the number of cycles is returned
-    task automatic calibrate(output int cycles);
-        pulse(CAL);
-        cycles = 4;
-        while (!cal_done && cycles < TIMEOUT_CYCLES) begin
-            @(posedge clk);
-            #1;
-            cycles++;
-        end
-        clocks(2);
-    endtask
-
-    // EXP, an exposure of ten cycles, RD, and the held result just after TRACK falls
-    task automatic read_frame(output real current);
-        int waited;
-        pulse(EXP);
-        clocks(10);
-        pulse(RD);
-        waited = 0;
-        while (dut.logic_core.state != 2'd3 && waited < TIMEOUT_CYCLES) begin
-            @(posedge clk);
-            waited++;
-        end
-        @(negedge dut.track);
-        #1;
-        current = read_current(vhold, vref);
-        clocks(4);
-    endtask
+`include "column_drive.svh"
 
     task automatic light(input int pattern);
         for (int k = 0; k < 4; k++)
             pd[k] = vrst - pattern_drop[pattern][k];
-    endtask
-
-    task automatic darken();
-        for (int k = 0; k < 4; k++)
-            pd[k] = vrst;
     endtask
 
     // one wrong decision, forced on the comparator output in one search frame
@@ -286,7 +149,7 @@ module column_tb;
 
     initial begin : cases
         int cycles, expected_code, reference_cycles;
-        real dark, ideal, products, got, lit;
+        real dark, ideal, products, got, lit, result;
         string name;
 
         darken();
@@ -315,11 +178,13 @@ module column_tb;
             check_bit({name, ".cal_err"}, 1'b0, cal_err);
             check_int({name, ".code"}, expected_code, trim);
             light(pattern);
-            read_frame(got);
+            read_frame(result);
+            got = read_current(result);
             darken();
-            check_current({name, ".read"}, products, dut.DAC_HALF, got,
-                          $sformatf("ideal sum %.4f uA less %.4f uA that Vsg(I) takes, half an LSB of trim",
-                                    ideal * 1e6, (ideal - products) * 1e6));
+            check_current({name, ".read"}, products,
+                          $sformatf("ideal sum %.4f uA less %.4f uA lost to the multiplier's Vsg(I)",
+                                    ideal * 1e6, (ideal - products) * 1e6),
+                          residual_bound(expected_code), "what a correct trim leaves", got);
             if (pattern == 1) begin
                 reference_code = trim;
                 reference_read = got;
@@ -431,7 +296,7 @@ module column_tb;
         light(1);
         requests_in_read = 0;
         fork
-            read_frame(got);
+            read_frame(result);
             begin
                 wait (dut.logic_core.state == 2'd3);
                 clocks(1);
@@ -441,9 +306,10 @@ module column_tb;
             end
         join
         darken();
+        got = read_current(result);
         check_int("inputs_in_read.requests_seen", 3, requests_in_read);
-        check_current("inputs_in_read.read", reference_read, 1e-4 * FULL_SCALE_A, got,
-                      "the undisturbed read of pattern 2");
+        check_current("inputs_in_read.read", reference_read, "the undisturbed read of pattern 2",
+                      1e-4 * FULL_SCALE_A, "0.01 %FS", got);
         clocks(2 * FRAME_CYCLES);
         check_bit("inputs_in_read.cal_done", 1'b1, cal_done);
         check_int("inputs_in_read.code", reference_code, trim);
