@@ -107,3 +107,24 @@ model:
 
 clean:
 	rm -rf build
+
+# Logic bench of the trim search in Icarus, as the logic row runs it, into build/logic
+.PHONY: logic-bench model-linearity model-calsweep timing-plot
+logic-bench:
+	$(PYTHON) tools/logic_bench.py
+
+# Model sweeps for the datasheet, one run for each parameter file in MODEL_PARAMS ('design'
+# for the model's own values); tables and summaries in build/model-sweeps
+MODEL_PARAMS ?= design
+model-linearity model-calsweep: model-%:
+	@set -e; for params in $(MODEL_PARAMS); do $(PYTHON) tools/model_sweep.py $* $$params; done
+
+# frame timing diagram from an Icarus run of the column model; needs matplotlib
+TIMING_VCD := build/logic/frame_timing.vcd
+timing-plot:
+	@mkdir -p build/logic
+	: > build/logic/column_model_params.svh
+	iverilog -g2012 -I build/logic -I bench/logic -o build/logic/frame_timing.vvp \
+		rtl/trim_sar.sv rtl/column_model.sv bench/logic/frame_timing_tb.sv
+	cd build/logic && vvp -n frame_timing.vvp +vcd=frame_timing.vcd
+	$(PLOT_PYTHON) tools/plot_timing.py $(TIMING_VCD) doc/plots/frame_timing.png

@@ -1,0 +1,94 @@
+`timescale 1ns/1ps
+// Calibration of the model over a sweep of dark offsets across and beyond the trim range:
+// final code, flags and the residual frame's result. Writes one CSV line an offset.
+
+module calsweep_tb;
+
+    localparam real CLOCK_PERIOD = 100.0;
+    localparam real WINDOW = 1e-6;
+    localparam int  TIMEOUT_CYCLES = 400;
+    localparam real SUPPLY = 1.2;
+
+    // offsets in LSB of the instance's DAC, from below code 0 to above code 63
+    localparam real FIRST_LSB = -3.0;
+    localparam real STEP_LSB = 0.1;
+    localparam int  POINTS = 701;
+
+    // The DAC's zero current is raised to 330 nA, so that offsets below the range, which
+    // pixels alone never give, come from weights. Only the net offset counts for the search.
+    localparam real SINK_ZERO = 330e-9;
+
+    real vdd = SUPPLY, vddd = SUPPLY, vss = 0.0, ibias = 1e-6;
+    real vcol = 0.35, vcolp = 0.35, vtop = 0.8, vrst = SUPPLY - 0.5;
+
+    logic clk = 1'b0, rst_n = 1'b0, cal = 1'b0, exposure = 1'b0, rd = 1'b0;
+    real  pd [4];
+    real  weight [4];
+
+    always #(CLOCK_PERIOD / 2) clk = !clk;
+
+    real        vhold, vref;
+    logic [5:0] trim;
+    logic       cal_done, cal_err;
+
+    column_model #(
+`include "column_model_params.svh"
+    ) dut (
+        .VDD(vdd), .VSS(vss), .VDDD(vddd), .IBIAS(ibias), .VCOL(vcol), .VCOLP(vcolp),
+        .VTOP(vtop), .VRST(vrst), .CLK(clk), .RST_N(rst_n), .CAL(cal), .EXP(exposure),
+        .RD(rd), .VHOLD(vhold), .VREF(vref), .TRIM(trim), .CAL_DONE(cal_done),
+        .CAL_ERR(cal_err), .PD1(pd[0]), .PD2(pd[1]), .PD3(pd[2]), .PD4(pd[3]),
+        .G1(weight[0]), .G2(weight[1]), .G3(weight[2]), .G4(weight[3])
+    );
+
+    defparam dut.DAC_ZERO = SINK_ZERO;
+
+`include "model_equations.svh"
+
+`include "column_drive.svh"
+
+    // VREF - VHOLD of the residual frame, the last of a calibration
+    real residual;
+
+    task automatic capture_residual();
+        forever begin
+            @(posedge dut.flip);
+            if (dut.logic_core.state == 2'd2 && dut.logic_core.frame == 4'd8)
+                break;
+        end
+        @(negedge dut.track);
+        #1;
+        residual = vref - vhold;
+    endtask
+
+    initial begin
+        string path;
+        int file, cycles;
+        real offset, dark;
+
+        if (!$value$plusargs("out=%s", path))
+            path = "calsweep.csv";
+        file = $fopen(path, "w");
+        if (file == 0)
+            $fatal(1, "calsweep_tb: cannot write %s", path);
+        $fdisplay(file, "offset_lsb,code,cal_done,cal_err,residual_v");
+
+        darken();
+        reset_column();
+        for (int point = 0; point < POINTS; point++) begin
+            offset = FIRST_LSB + STEP_LSB * point;
+            dark = threshold() + SINK_ZERO + offset * dut.DAC_BIT0;
+            if (dark < 0.0)
+                $fatal(1, "calsweep_tb: offset %.2f LSB needs a negative pixel current", offset);
+            set_dark(dark);
+            fork
+                calibrate(cycles);
+                capture_residual();
+            join
+            $fdisplay(file, "%.4f,%0d,%0d,%0d,%.9e", offset, trim, cal_done, cal_err, residual);
+        end
+        $fclose(file);
+        $finish;
+    end
+
+endmodule
