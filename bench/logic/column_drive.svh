@@ -13,13 +13,13 @@ task automatic clocks(input int count);
 endtask
 
 // Inputs move on the falling clock edge, half a cycle away from the registers.
-typedef enum {CAL, EXP, RD} request_t;
+typedef enum {CAL_IN, EXP_IN, RD_IN} request_t;
 
 task automatic drive(input request_t line, input logic level);
     case (line)
-        CAL: cal = level;
-        EXP: exposure = level;
-        RD:  rd = level;
+        CAL_IN: cal = level;
+        EXP_IN: exposure = level;
+        RD_IN:  rd = level;
     endcase
 endtask
 
@@ -42,7 +42,7 @@ endtask
 
 // CAL, then wait for CAL_DONE by count; the number of cycles is returned
 task automatic calibrate(output int cycles);
-    pulse(CAL);
+    pulse(CAL_IN);
     cycles = 4;
     while (!cal_done && cycles < TIMEOUT_CYCLES) begin
         @(posedge clk);
@@ -55,9 +55,9 @@ endtask
 // EXP, an exposure of ten cycles, RD, and the result VREF - VHOLD just after TRACK falls
 task automatic read_frame(output real result);
     int waited;
-    pulse(EXP);
+    pulse(EXP_IN);
     clocks(10);
-    pulse(RD);
+    pulse(RD_IN);
     waited = 0;
     while (dut.logic_core.state != 2'd3 && waited < TIMEOUT_CYCLES) begin
         @(posedge clk);

@@ -276,13 +276,13 @@ module column_tb;
             calibrate(cycles);
             begin
                 clocks(2 * FRAME_CYCLES + 5);
-                pulse(EXP);
+                pulse(EXP_IN);
                 clocks(FRAME_CYCLES);
-                pulse(RD);
+                pulse(RD_IN);
                 clocks(FRAME_CYCLES + 3);
-                pulse(CAL);
+                pulse(CAL_IN);
                 clocks(2 * FRAME_CYCLES);
-                pulse(RD);
+                pulse(RD_IN);
             end
         join
         check_int("inputs_in_cal.requests_seen", 4, requests_in_cal);
@@ -300,9 +300,9 @@ module column_tb;
             begin
                 wait (dut.logic_core.state == 2'd3);
                 clocks(1);
-                pulse(CAL);
-                pulse(EXP);
-                pulse(RD);
+                pulse(CAL_IN);
+                pulse(EXP_IN);
+                pulse(RD_IN);
             end
         join
         darken();
@@ -328,7 +328,7 @@ module column_tb;
         check_bit("second_cal.cal_done", 1'b1, cal_done);
 
         // RST_N in the middle of a calibration, off the clock edge
-        pulse(CAL);
+        pulse(CAL_IN);
         clocks(4 * FRAME_CYCLES + 6);
         #(CLOCK_PERIOD / 4);
         rst_n = 1'b0;
