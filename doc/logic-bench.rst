@@ -1,0 +1,155 @@
+Logic bench, reset test and model sweeps
+========================================
+
+The trim search (``rtl/trim_sar.sv``) is checked in Icarus around the real-number model of
+the column (``rtl/column_model.sv``), which runs the real trim_sar. The bench is one command
+bench, ``logic`` (``tools/logic_bench.py``), with two testbenches under ``bench/logic/``. It
+needs no corner, because the model runs at its design values. The row logic_bench holds the
+number of failed checks to zero and the row logic_reset the number of unknown output bits.
+
+Self-checking testbench
+-----------------------
+
+``column_tb.sv`` drives the model through a 10 MHz clock, with the requests moved on the
+falling edge, and prints one line for every check with what it expected and what it got.
+The expected codes and reads are worked out in the testbench from the model's equations
+with the instance's own parameters, so the same bench can be run with a fitted parameter
+file (``tools/logic_bench.py --params FILE``). The dark offset of a case is set by four
+equal weights, each solved for a quarter of the wanted dark current.
+
+A second instance has its DAC's zero current raised to 110 nA. The pixels can only source
+current, so this is the only way a dark column can sit below code 0, and the cases below
+the range read that instance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - what is checked
+   * - test patterns 1 to 4
+     - calibration with the pattern's weights ends with CAL_DONE high, CAL_ERR low and the
+       code that a correct search finds; the read equals the ideal sum less what the
+       multiplier's Vsg(I) takes, within the residual that a correct trim can leave at that
+       code (half an LSB with the design values, 27.5 nA)
+   * - every code
+     - an offset 0.3 of a step above each code from 0 to 63 ends at that code, CAL_ERR low
+   * - 20.99 LSB
+     - code 20, the verify frame at code 21 with the half-LSB sink on, CAL_ERR low
+   * - ends of the range
+     - 0.3 LSB ends at code 0 and 63.3 LSB at code 63, both with CAL_ERR low
+   * - beyond the range
+     - 64.5 and 69 LSB end at 63 with CAL_ERR high; -0.3 LSB and -2 LSB (sink instance)
+       end at 0 with CAL_ERR high
+   * - one wrong decision
+     - at 33.3 LSB the comparator output is forced wrong in the bit 5 frame, so bit 5 is
+       dropped; the search ends at 31 and CAL_ERR must rise
+   * - requests during a calibration
+     - EXP, RD, CAL and RD again reach the sequencer during the search frames; the code,
+       CAL_ERR and the length of the calibration (139 clock cycles from CAL to CAL_DONE in
+       this bench) are unchanged
+   * - requests during a read
+     - CAL, EXP and RD during the read frame; the read is within 0.01 %FS of an undisturbed
+       one, CAL_DONE stays high and no frame follows
+   * - second CAL
+     - CAL_DONE falls during the second calibration, which ends at the same code
+   * - RST_N in a calibration
+     - asserted off the clock edge in frame 4: TRIM, CAL_DONE, CAL_ERR and every frame phase
+       go to their reset values at once, and a later CAL ends at the same code as before
+
+The run of commit 6938de6 (model at its design values) made 189 checks with no failure.
+The pattern codes were 33, 36, 34 and 32, and the reads were 1.9336, 1.7305, 2.6804 and
+1.2207 uA against ideal sums of 2.31, 2.10, 3.16 and 1.47 uA. The model's multiplier
+passes about 84 % of the product with the design values.
+
+The known miss
+--------------
+
+A wrong decision that keeps a bit is not caught. At 33.3 LSB, a comparator that reads the
+bit 4 frame (code 48) as under-trimmed leaves the search at 48, 14.7 LSB above the offset.
+The verify frame runs at 49 with the half-LSB sink and reads over-trimmed, as it would
+after a correct search, so CAL_ERR stays low. Only a verify frame below the code could see
+it, and the search has none. The bench keeps this case and counts it in
+``logic.known_misses`` (1 in the run above), not in ``logic.failures``. A dropped bit is
+caught whenever the offset ends at least 1.5 LSB above the final code, because the verify
+frame then reads under-trimmed.
+
+Reset test
+----------
+
+``reset_tb.sv`` holds trim_sar alone and counts every output bit that is x or z while
+RST_N is asserted, for two cycles after that, and for 20 cycles after the release. RST_N
+is asserted at a random point of the cycle from three kinds of state:
+
+- power-up, with every register, the clock, the inputs and RST_N itself unknown;
+- 400 random input sequences of 1 to 400 cycles, a quarter of them with unknown inputs;
+- 400 runs in which every register is written with a random value between clock edges,
+  half of them with unknown bits, followed by up to 20 random cycles.
+
+The state register can only be written with its four named values, which are all its
+encodings, so its unknown value comes from the power-up case alone. The seed is fixed
+(20240). The run of commit 6938de6 made 801 resets and 18423 checks with no unknown output
+bit. The resets found the sequencer idle 113 times, exposed 131, calibrating 381 and
+reading 176. With the reset of LATCH left out of trim_sar, the test counted 156 unknown
+bits.
+
+Planted fault
+-------------
+
+``tests/faults/verify_sign_inverted.patch`` inverts the verify frame's test in trim_sar.
+On a patched copy of commit 6938de6 the logic bench counted 79 failures (every calibration
+that should end in range raised CAL_ERR), and row logic_bench was missed. The unpatched
+bench counts none.
+
+Model sweeps
+------------
+
+``make model-linearity`` and ``make model-calsweep`` run the model once for each parameter
+file in ``MODEL_PARAMS`` (``design`` for the model's own values) and write their tables and
+summaries to ``build/model-sweeps/``. The linearity sweep calibrates four equal pixels at
+each of 11 weights from 1 to 6 uS and reads them at 11 drops from 0 to 0.25 V. The error is
+that of the pixel bench: the read less the dark read at the same weight, against four times
+weight times drop, after one gain over the plane. The calibration sweep calibrates dark
+offsets from -3 to 67 LSB in steps of 0.1 LSB and records the code, CAL_ERR and the
+residual frame's result.
+
+No fitted parameter file existed yet, so the sweeps were run at commit 6938de6 with the
+design values and with ``tests/cases/column_model_params_handmade.txt``, a hand-made set near
+the slow corner's block figures that is not a fit. These figures come from the model only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameters
+     - linearity after one gain
+     - gain
+     - calibration in range
+     - largest residual in range
+   * - design values
+     - 1.81 %FS (6 uS, 0.1 V)
+     - 84.5 %
+     - 0.0 to 63.5 LSB, codes 0 to 63
+     - 0.52 %FS
+   * - hand-made, near slow
+     - 2.35 %FS (6 uS, 0.1 V)
+     - 74.8 %
+     - 0.1 to 63.4 LSB, codes 0 to 63
+     - 0.49 %FS
+
+In both sweeps every offset below and above the in-range span raised CAL_ERR, the span had
+no holes, and the code never stepped back as the offset rose.
+
+Frame timing
+------------
+
+``make timing-plot`` runs ``bench/logic/frame_timing_tb.sv`` (a calibration with the
+pattern 1 weights, then an exposure and a read) and draws ``doc/plots/frame_timing.png``
+with ``tools/plot_timing.py``.
+
+.. image:: plots/frame_timing.png
+
+Run time
+--------
+
+The logic bench took 3.0 s of CPU time (3.1 s of wall time) on one core at commit 6938de6,
+measured with /usr/bin/time. The linearity sweep takes 0.4 s and the calibration sweep 7 s
+for each parameter file.
