@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Logic bench: the self-checking testbench around the column model, and the reset test of
-trim_sar alone, both in Icarus.
-
-Each testbench prints its checks and its figures (failures, known_misses, unknown_outputs),
-which are passed on as they are. The model runs at its design values unless a parameter
-file is given. Any compile or simulation failure exits non-zero.
-"""
+"""Logic bench: the column model's self-checking testbench and trim_sar's reset test in Icarus."""
 
 import argparse
 import os

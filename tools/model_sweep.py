@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Model sweeps for the datasheet: column linearity over the weight and drop plane, and the
-calibration over a sweep of dark offsets, each an Icarus run of the column model with one
-parameter file (or the model's design values).
-
-The testbench writes a CSV table; this module reads it and prints a summary as
-'name = value' lines. Tables and summaries go to build/model-sweeps/.
-"""
+"""Model sweeps for the datasheet (linearity, calibration), their tables read and summarised."""
 
 import argparse
 import csv

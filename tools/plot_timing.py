@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Frame timing diagram from the VCD of bench/logic/frame_timing_tb.sv.
-
-Two windows side by side: CAL and the first calibration frame, then the last calibration
-frame, the exposure and the read.
-"""
+"""Frame timing diagram from the VCD of bench/logic/frame_timing_tb.sv."""
 
 import argparse
 import sys

@@ -1,6 +1,5 @@
 `timescale 1ns/1ps
-// Calibration of the model over a sweep of dark offsets across and beyond the trim range:
-// final code, flags and the residual frame's result. Writes one CSV line an offset.
+// Calibration of the model over a sweep of dark offsets, one CSV line an offset.
 
 module calsweep_tb;
 

@@ -1,5 +1,4 @@
-// Stimulus of the column model for the testbenches: clock counts, request pulses, reset,
-// calibration and read. The including module declares the drive signals and the instance dut.
+// Stimulus of the column model for the testbenches; the includer declares the signals and dut.
 
 task automatic set_dark(input real dark);
     for (int k = 0; k < 4; k++) begin

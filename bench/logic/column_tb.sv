@@ -1,8 +1,5 @@
 `timescale 1ns/1ps
-// Self-checking testbench of the trim search around the real-number column model.
-// Every check prints what it expected and what it got; the figures are the failed checks and
-// the listed misses. Expected codes and reads come from the model's own equations, evaluated
-// here with the instance's parameters, so a fitted parameter set can be checked too.
+// Self-checking testbench of the trim search around the column model.
 
 module column_tb;
 

@@ -1,6 +1,5 @@
 `timescale 1ns/1ps
-// Frame timing of the column model for the datasheet: a calibration with the pattern 1
-// weights, then an exposure and a read, dumped to a VCD named by +vcd=PATH.
+// Frame timing of the column model for the datasheet, dumped to the VCD named by +vcd=PATH.
 
 module frame_timing_tb;
 

@@ -1,6 +1,5 @@
 `timescale 1ns/1ps
-// Column linearity from the model over the weight and drop plane, four equal pixels at each
-// point: one calibration for each weight, then a read at each drop. Writes one CSV line a point.
+// Column linearity of the model over the weight and drop plane, one CSV line a point.
 
 module linearity_tb;
 

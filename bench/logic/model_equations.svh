@@ -1,5 +1,4 @@
-// Column model equations for the testbenches, with the parameters of the instance named dut.
-// The including module provides vdd, vrst and WINDOW.
+// Model equations for the testbenches; the includer declares dut, vdd, vrst and WINDOW.
 
 function automatic real vsg(input real current);
     return dut.PIXEL_VSG + dut.PIXEL_SLOPE * $ln(current / 1e-6) + dut.PIXEL_RES * current;

@@ -1,6 +1,5 @@
 `timescale 1ns/1ps
-// Reset test of trim_sar: every output must be 0 or 1 once RST_N is asserted, whatever state
-// the logic was in, and stay known after the release.
+// Reset test of trim_sar alone: no output may be unknown once RST_N is asserted.
 
 module reset_tb;
 
