@@ -84,6 +84,10 @@ module reset_tb;
         resets++;
         #1;
         check_outputs({kind, ", reset asserted"});
+        hold_and_release(kind, unknown_in);
+    endtask
+
+    task automatic hold_and_release(input string kind, input int unknown_in);
         repeat (2) begin
             @(negedge clk);
             random_inputs(unknown_in);
@@ -145,9 +149,13 @@ module reset_tb;
         dut.latch = random_bit(unknown_in);
     endtask
 
+    // The clock stays unknown until the power-up reset has been asserted, so that no edge
+    // can set a register before it.
+    logic clock_on = 1'b0;
+
     initial begin
         clk = 1'bx;
-        #(CLOCK_PERIOD / 2);
+        wait (clock_on);
         clk = 1'b0;
         forever #(CLOCK_PERIOD / 2) clk = !clk;
     end
@@ -155,11 +163,16 @@ module reset_tb;
     initial begin
         void'($urandom(seed));
 
-        // power-up: every register and input unknown, RST_N from unknown to asserted
+        // power-up: every register, input and the clock unknown, RST_N from unknown to asserted
         rst_n = 1'bx;
         {cal, exposure, rd, over} = 'x;
-        #(2.3 * CLOCK_PERIOD);
-        reset_and_watch("power-up", 1);
+        #(0.3 * CLOCK_PERIOD);
+        rst_n = 1'b0;
+        resets++;
+        #1;
+        check_outputs("power-up, reset asserted");
+        clock_on = 1'b1;
+        hold_and_release("power-up", 1);
 
         // from states reached by random inputs, some of them unknown
         for (int run = 0; run < RANDOM_RUNS; run++) begin
