@@ -56,7 +56,7 @@ the range read that instance.
      - asserted off the clock edge in frame 4: TRIM, CAL_DONE, CAL_ERR and every frame phase
        go to their reset values at once, and a later CAL ends at the same code as before
 
-The run of commit 6938de6 (model at its design values) made 189 checks with no failure.
+The run of commit 77f4305 (model at its design values) made 189 checks with no failure.
 The pattern codes were 33, 36, 34 and 32, and the reads were 1.9336, 1.7305, 2.6804 and
 1.2207 uA against ideal sums of 2.31, 2.10, 3.16 and 1.47 uA. The model's multiplier
 passes about 84 % of the product with the design values.
@@ -85,20 +85,24 @@ is asserted at a random point of the cycle from three kinds of state:
 - 400 runs in which every register is written with a random value between clock edges,
   half of them with unknown bits, followed by up to 20 random cycles.
 
-The state register can only be written with its four named values, which are all its
-encodings, so its unknown value comes from the power-up case alone. The seed is fixed
-(20240). The run of commit 6938de6 made 801 resets and 18423 checks with no unknown output
-bit. The resets found the sequencer idle 113 times, exposed 131, calibrating 381 and
-reading 176. With the reset of LATCH left out of trim_sar, the test counted 156 unknown
-bits.
+At power-up the clock stays unknown until RST_N has been asserted. A clock edge before
+the reset takes the sequencer to its default (idle) state even from unknown registers, and
+that had hidden an unreset LATCH in the first version of the test. The state register can
+only be written with its four named values, which are all its encodings, so its unknown
+value comes from the power-up case alone. The seed is fixed (20240).
+
+The run of commit 77f4305 made 801 resets and 18423 checks with no unknown output bit. The
+resets found the sequencer idle 109 times, exposed 124, calibrating 388 and reading 179.
+With the reset of LATCH left out of a copy of trim_sar, the test counted 150 unknown bits.
 
 Planted fault
 -------------
 
 ``tests/faults/verify_sign_inverted.patch`` inverts the verify frame's test in trim_sar.
-On a patched copy of commit 6938de6 the logic bench counted 79 failures (every calibration
-that should end in range raised CAL_ERR), and row logic_bench was missed. The unpatched
-bench counts none.
+On a patched copy of commit 77f4305 the logic bench counted 79 failures, because the
+calibrations that should end in range raised CAL_ERR and those beyond the range did not.
+Row logic_bench was missed there (``signoff sim signoff/cedmaccolumn.toml logic``). The
+unpatched bench counts none.
 
 Model sweeps
 ------------
@@ -112,7 +116,7 @@ weight times drop, after one gain over the plane. The calibration sweep calibrat
 offsets from -3 to 67 LSB in steps of 0.1 LSB and records the code, CAL_ERR and the
 residual frame's result.
 
-No fitted parameter file existed yet, so the sweeps were run at commit 6938de6 with the
+No fitted parameter file was at hand on this branch, so the sweeps were run at commit 77f4305 with the
 design values and with ``tests/cases/column_model_params_handmade.txt``, a hand-made set near
 the slow corner's block figures that is not a fit. These figures come from the model only.
 
@@ -150,6 +154,6 @@ with ``tools/plot_timing.py``.
 Run time
 --------
 
-The logic bench took 3.0 s of CPU time (3.1 s of wall time) on one core at commit 6938de6,
+The logic bench took 3.2 s of CPU time (3.2 s of wall time) on one core at commit 77f4305,
 measured with /usr/bin/time. The linearity sweep takes 0.4 s and the calibration sweep 7 s
 for each parameter file.
