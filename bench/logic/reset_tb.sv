@@ -6,7 +6,7 @@ module reset_tb;
     localparam real CLOCK_PERIOD = 100.0;
     localparam int  SEED = 20240;
     localparam int  RANDOM_RUNS = 400;
-    localparam int  FORCED_RUNS = 400;
+    localparam int  SET_RUNS = 400;
     localparam int  RELEASE_CYCLES = 20;
 
     logic       clk, rst_n, cal, exposure, rd, over;
@@ -181,7 +181,7 @@ module reset_tb;
         end
 
         // from random register values, then a few random cycles
-        for (int run = 0; run < FORCED_RUNS; run++) begin
+        for (int run = 0; run < SET_RUNS; run++) begin
             @(negedge clk);
             set_registers(run % 2 == 1 ? 3 : 0);
             random_run($urandom_range(20, 0), 0);
