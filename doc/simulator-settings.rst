@@ -88,3 +88,35 @@ No trim code changed, in the 40 seeds or in the twelve calibrations of the colum
 and the dark read against calibration moved by at most 0.012 %FS. The largest change, 0.022
 %FS in one pattern's error at fast, is under a tenth of every margin, so the setting is
 kept.
+
+Tried and not kept: trtol with the logic in the circuit
+--------------------------------------------------------
+
+ngspice lowers trtol from 7 to 1 for the whole circuit as soon as it holds an XSPICE
+device, and our column holds the logic's bridges, so every analog node gets the tighter
+time-step control. The control variable ``xtrtol`` gives trtol back. With ``set xtrtol=7``
+in the cal, column and power-up decks (commit 3a89369, `signoff sim` of each bench at its
+rows' corners, integrator and sampler extracted) the runs took about half the CPU time:
+66 s instead of 136 s for one cal seed at slow, 992 s for the column bench's twelve runs,
+262 s for the four power-up runs. The figures moved too much for it to be kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - with xtrtol=7, against the CI run of 9ea5206
+   * - each photodiode's drop in the column bench
+     - about 1.7 mV smaller, so 2% of a 0.09 V drop, because the photocurrent's charge
+       on the junction is integrated less exactly
+   * - fitted gain
+     - +1.3% at tt, +1.1% at fast, -0.3% at slow
+   * - trim codes
+     - pattern 4 at tt 27 instead of 28, seeds 3 and 13 of the 40 at slow one lower
+   * - residual_stretch
+     - 0.95 instead of 0.975
+
+Seeds 3 and 13 were then run alone at the configuration's reltol=1e-4. With trtol=1 and
+with xtrtol=7 both ended at the codes of the CI run (34 and 35, residuals 0.199 and -0.538
+%FS), so the two lower codes came from the looser time step and not from seeds that sit on
+a threshold. At reltol=1e-4, xtrtol=7 took 136 s against 196 s with trtol=1, the time
+that reltol=1e-3 with trtol=1 takes already, so it buys nothing there either.
