@@ -16,6 +16,7 @@ cedmaccolumn: power-up calibration of a dark column
 
 .include $ROOT/bench/models/references.spice
 .include $ROOT/bench/include/column_drive.spice
+.include $ROOT/bench/include/column_weights.spice
 
 * no exposure or read
 vexp exp_src 0 0
@@ -43,5 +44,6 @@ save v(vddd) v(vhold) v(vref) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(cal_done) v(
 + v(cal) v(xcol.track) v(xcol.vint)
 tran 1n 14.8u 0 5n
 .include $ROOT/bench/include/calibration_measures.spice
+.include $ROOT/bench/include/weight_measures.spice
 .endc
 .end

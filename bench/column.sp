@@ -22,6 +22,7 @@ cedmaccolumn: power-up calibration and read of the four test patterns
 .include $ROOT/bench/models/references.spice
 
 .include $ROOT/bench/include/column_drive.spice
+.include $ROOT/bench/include/column_weights.spice
 
 * exposure, then a read and a dark read
 vexp exp_src 0 pwl(0 0 {texp} 0 {texp+2n} {vddd} {texp+1.5u} {vddd} {texp+1.502u} 0)
@@ -51,6 +52,7 @@ save v(vhold) v(vref) v(pd1) v(pd2) v(pd3) v(pd4) v(t0) v(t1) v(t2) v(t3) v(t4) 
 + i(vdd) i(vddd) i(vvcol) i(vvcolp) i(vvtop) i(vvrst) i(vbias_meter)
 tran 1n 21u 0 5n
 .include $ROOT/bench/include/calibration_measures.spice
+.include $ROOT/bench/include/weight_measures.spice
 
 * exposure, read and dark read frames
 meas tran t_exp when v(exp)=$&mid rise=1

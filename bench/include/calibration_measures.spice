@@ -21,14 +21,6 @@ meas tran trim5 find v(t5) at=$&t_at
 meas tran cal_done find v(cal_done) at=$&t_at
 meas tran cal_err find v(cal_err) at=$&t_at
 
-* logic supply and weights as simulated
+* logic supply
 let vddd_now = v(vddd)[0]
 echo vddd = $&vddd_now
-let value = @nweight1[g]
-echo weight1 = $&value
-let value = @nweight2[g]
-echo weight2 = $&value
-let value = @nweight3[g]
-echo weight3 = $&value
-let value = @nweight4[g]
-echo weight4 = $&value

@@ -1,5 +1,5 @@
-* clock, reset and CAL of the column benches, the column with its loads, weights and the
-* settings that both benches need; tcal and the weights g1 to g4 come from the deck
+* clock, reset and CAL of the column benches, the column with its loads and the settings
+* that they all need; tcal comes from the deck and the weights on S1 to S4 from its own lines
 
 * clock and controls with real edges
 vclk clk_src 0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
@@ -8,13 +8,6 @@ vrstn rstn_src 0 pwl(0 0 0.3u 0 0.302u {vddd})
 rrstn rstn_src rst_n 1k
 vcal cal_src 0 pwl(0 0 {tcal} 0 {tcal+2n} {vddd} {tcal+0.3u} {vddd} {tcal+0.302u} 0)
 rcal cal_src cal 1k
-
-* weights
-nweight1 vdd s1 weight g={g1}
-nweight2 vdd s2 weight g={g2}
-nweight3 vdd s3 weight g={g3}
-nweight4 vdd s4 weight g={g4}
-.model weight weight
 
 * column under test, its outputs loaded by the next layer's inputs
 xcol vdd 0 vddd ibias vcol vcolp vtop vrst clk rst_n cal exp rd vhold vref
