@@ -1,10 +1,11 @@
-"""Runs of one project deck side by side, for the command benches (column, powerup).
+"""Runs of project decks side by side, for the command benches (column, powerup, model, fit).
 
-A command bench writes its own decks: each is the project's deck with the corner's header
-and netlist included and one parameter line changed, in a folder of its own under
-$SIGNOFF_DIR, and all of them run in ngspice at once.
+A command bench writes its own decks: each is a project deck with the corner's header and
+netlist included and at most one parameter line changed, in a folder of its own under
+$SIGNOFF_DIR, and they run in ngspice side by side.
 """
 
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -33,41 +34,63 @@ def inline(text):
     return "\n".join(lines)
 
 
+def assemble(text, header, netlist):
+    """The deck after the corner's header and netlist, with project includes in place."""
+    title, body = text.split("\n", 1)
+    return f"{title}\n.include {header}\n.include {netlist}\n{inline(body)}\n"
+
+
 def variant(text, line, replacement, header, netlist):
     """The deck with its one parameter line replaced, after the corner's header and netlist."""
     title, body = text.split("\n", 1)
     if body.count(line) != 1:
         raise BenchError(f"the deck must hold exactly one '{line}'")
-    body = body.replace(line, replacement)
-    return f"{title}\n.include {header}\n.include {netlist}\n{inline(body)}\n"
+    return assemble(f"{title}\n{body.replace(line, replacement)}", header, netlist)
+
+
+def corner_deck(path, line=None, replacement=None):
+    """A project deck for this corner, with one parameter line replaced where given."""
+    with open(path) as handle:
+        text = handle.read()
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    if line is None:
+        return assemble(text, header, netlist)
+    return variant(text, line, replacement, header, netlist)
+
+
+def run_decks(jobs, at_once=None):
+    """Runs each (folder name, deck text) in ngspice in its own folder under $SIGNOFF_DIR,
+    at most at_once of them at a time (all by default) and in the order given, and returns the
+    run logs in the same order. Any ngspice failure raises once every run has ended."""
+    folder = os.environ["SIGNOFF_DIR"]
+    paths = []
+    for name, text in jobs:
+        run_folder = os.path.join(folder, name)
+        os.makedirs(run_folder, exist_ok=True)
+        with open(os.path.join(run_folder, "run.sp"), "w") as handle:
+            handle.write(text)
+        paths.append(run_folder)
+
+    # Line-buffered, as signoff runs its decks, so that ngspice's notes on stderr never land
+    # inside a printed figure.
+    def run(run_folder):
+        with open(os.path.join(run_folder, "run.log"), "w") as log:
+            return subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=run_folder,
+                                  stdout=log, stderr=subprocess.STDOUT).returncode
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=at_once or len(paths)) as pool:
+        codes = list(pool.map(run, paths))
+    failed = [run_folder for run_folder, code in zip(paths, codes) if code != 0]
+    if failed:
+        raise BenchError("ngspice failed in " + ", ".join(failed))
+    return [os.path.join(run_folder, "run.log") for run_folder in paths]
 
 
 def run_variants(deck, line, replacements):
     """Runs the deck once for each (folder name, replacement line), side by side, and returns
     the run logs in the same order. Any ngspice failure raises."""
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    folder = os.environ["SIGNOFF_DIR"]
-    with open(deck) as handle:
-        text = handle.read()
-    runs = []
-    for name, replacement in replacements:
-        run_folder = os.path.join(folder, name)
-        os.makedirs(run_folder, exist_ok=True)
-        path = os.path.join(run_folder, "run.sp")
-        with open(path, "w") as handle:
-            handle.write(variant(text, line, replacement, header, netlist))
-        log = open(os.path.join(run_folder, "run.log"), "w")
-        runs.append((subprocess.Popen(["ngspice", "-b", path], cwd=run_folder, stdout=log,
-                                      stderr=subprocess.STDOUT), log, run_folder))
-    failed = []
-    for process, log, run_folder in runs:
-        if process.wait() != 0:
-            failed.append(run_folder)
-        log.close()
-    if failed:
-        raise BenchError("ngspice failed in " + ", ".join(failed))
-    return [os.path.join(run_folder, "run.log") for _, _, run_folder in runs]
+    return run_decks([(name, corner_deck(deck, line, replacement)) for name, replacement in replacements])
 
 
 def main(kind, deck, line, replacements):
