@@ -33,9 +33,13 @@ xpd pd 0 photodiode
 set num_threads=1
 op
 let level = v(vrst)
+let supply = v(vdd)
 setplot const
 let reset_level = op1.level
+let supply_level = op1.supply
 destroy op1
+echo reset_v = $&reset_level
+echo supply_v = $&supply_level
 
 * plane: 11 weights from 1 to 6 uS, 11 drops from 0 to 0.25 V
 let weights = 1e-6*(1 + 0.5*vector(11))
