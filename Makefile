@@ -101,9 +101,17 @@ layout-plots: $(GDS)
 			-rd png=doc/plots/$(block)_layout.png -rd width=$(or $(PLOT_WIDTH_$(block)),1000) \
 			-r tools/layout_png.py;)
 
-# the real-number model is not built yet (signoff/pending)
-model:
-	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
+# stepped weights of the model bench's transistor column
+build: build/models/weight_step.osdi
+
+# real-number model against the short transistor column, typical corner
+model: build
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
+# the model's block runs and fit at every corner
+.PHONY: fit
+fit: build
+	$(SIGNOFF) sim $(CONFIG) fit --corner tt,slow,fast
 
 clean:
 	rm -rf build
