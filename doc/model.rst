@@ -1,0 +1,152 @@
+Real-number model and its fit
+=============================
+
+``rtl/column_model.sv`` is the column as equations around the real ``trim_sar``. Each pixel
+sources G(VDD - V(PD) - Vsg(I)) with Vsg(I) = PIXEL_VSG + PIXEL_SLOPE ln(I/1 uA) +
+PIXEL_RES I, the trim DAC sinks the sum of its bit currents, and the integrator output falls
+from VTOP by INTEG_GAIN times the net charge over CF, inside VINT_MIN and VINT_MAX. The
+sampler holds VINT - VTOP with a pedestal and a slope on it and lets it droop, and the
+comparator decides the held difference against COMP_OFFSET. The model calibrates itself,
+because the logic is the real one.
+
+How the parameters are fitted
+-----------------------------
+
+Every parameter comes from short block runs at the corner under study, made by the bench
+that uses them. ``tools/model_blocks.py`` runs them side by side and ``tools/model_fit.py``
+turns their figures into a parameter file (one ``NAME = value`` line each) and the SV
+override list that a testbench includes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - deck
+     - parameters
+   * - pixel plane, 11 weights by 11 drops
+     - ``bench/pixel.sp``
+     - PIXEL_VSG, PIXEL_SLOPE, PIXEL_RES, by least squares on Vsg with each point weighted
+       by its G, so that the error in current is what is minimised
+   * - trim DAC at all 64 codes and the half-LSB sink, COL at VCOL through 1 kOhm
+     - ``bench/fit_dac.sp``
+     - DAC_ZERO and DAC_BIT0 to DAC_BIT5 by least squares over the 64 codes, DAC_HALF as
+       code 63 with the sink on less code 63
+   * - integrator with the sampler, idle comparator and next layer as loads: a dark frame,
+       a full-scale frame, twice full scale and an over-trimmed frame, the current flowing
+       through the whole frame as a pixel's does
+     - ``bench/fit_integ.sp``
+     - CF (charge into COL over the change of voltage across the array, from 50 ns after
+       FLIP), INTEG_GAIN (output swing against charge over CF, over the logic's window),
+       INTEG_OFFSET (dark frame), VINT_MIN and VINT_MAX, DROOP (held difference from 0.2
+       to 1.0 us after TRACK), PEDESTAL and PEDESTAL_SLOPE (held difference 200 ns after
+       TRACK against VINT - VTOP at its fall, in the dark and full-scale frames)
+   * - comparator behind the sampler, inputs climbing through zero in 0.25 mV steps
+     - ``bench/fit_comp.sp``
+     - COMP_OFFSET (trip point taken through the fitted sampler, since the model compares
+       the held difference), COMP_DELAY (+1 mV after -20 mV)
+   * - one cap_cmim unit of the Cf array, alone, at 1 MHz
+     - ``bench/fit_cap.sp``
+     - none; it judges the fitted CF
+
+The fit bench (``make fit``) prints the fit's own figures beside each parameter and its
+design value in ``column_model.sv``. Its two rows hold the trim DAC's worst DNL to 0.25 LSB
+and the fitted CF to 0 to 1.5% over sixteen units. The extracted wiring between COL and the
+plate of the array adds 0.73 to 0.89% to the units (slow, tt, fast).
+
+Agreement with the transistors
+------------------------------
+
+The model bench (``make model``) runs the block runs beside ``bench/model_column.sp``: one
+calibration with pattern 1's weights, then the four test patterns read back to back, 2.5 us
+apart. The weights are ``bench/models/weight_step.va``, whose conductance follows a
+control voltage, stepped 100 ns ahead of each EXP while PRST holds the photodiodes, and
+each read has its own photocurrent window. The fitted model then runs in Icarus
+(``bench/column_model_tb.sv``) through the same clock, CAL, EXP and RD edges and weight
+steps, which the testbench takes from the transistor run's measures, with each photodiode
+at VRST less the drop that the transistors achieved. No gain is fitted in between.
+model.agree_pct is the largest difference of VREF - VHOLD, 200 ns after the fall of TRACK,
+over the four reads.
+
+Drops are read from the release of PRST to the average of PD over the integration window.
+The FLIP edge kicks COL, and each floating PD with it, for some 20 ns, so a read at the edge
+itself comes out 2.5 mV low at tt (doc/failures/model-drop-at-flip.rst).
+
+The figures below are from ``signoff sim signoff/cedmaccolumn.toml model --corner C`` on
+the tree of commit b876bcf with the drop read over the window (integrator and sampler
+extracted, the rest schematic; the model in Icarus).
+
+.. list-table:: Model against transistors, %FS
+   :header-rows: 1
+
+   * - corner
+     - pattern 1
+     - pattern 2
+     - pattern 3
+     - pattern 4
+     - agree_pct
+     - trim codes (transistors, model)
+   * - tt
+     - 33.29, 33.76
+     - 33.55, 34.26
+     - 47.24, 47.90
+     - 19.87, 20.09
+     - 0.71
+     - 29, 31
+   * - slow
+     - 28.25, 30.39
+     - 27.47, 29.76
+     - 40.40, 42.77
+     - 17.12, 18.88
+     - 2.36 (limit 2)
+     - 32, 33
+   * - fast
+     - 39.99, 39.44
+     - 42.25, 42.05
+     - 56.27, 55.93
+     - 23.71, 22.85
+     - 0.86
+     - 26, 28
+
+What the model leaves out
+-------------------------
+
+The model's photodiodes sit at VRST until PRST is released and then at the level that the
+testbench gives. On transistors the release lifts every PD by 11 mV at slow and 14 mV at tt,
+and in back-to-back calibration frames by about 2.5 mV less than in a read
+(doc/failures/pixel-release-coupling.rst). The model therefore calibrates against more
+dark current than the column and ends one or two codes higher. Its residual
+is as small, but the two residuals fall at different points of the LSB, which moves every
+read by up to one LSB between model and transistors (0.94 %FS at fast).
+
+The model has no coupling between COL and the photodiodes. At the FLIP edge the column's
+floating photodiodes follow the kick on COL, and the column integrates about 2 mV less than
+the same integrator, pixels and DAC with their photodiodes driven (tt, pattern 1). At slow
+the column reads 1.8 %FS less signal than that replica. The integrator itself is not
+linear in current either: at slow its charge gain against CF is 1.014 at full scale and
+1.040 at half scale, and the model takes the full-scale figure. These together leave the
+slow corner over the 2 %FS row (doc/failures/model-agreement-slow.rst).
+
+Noise, mismatch, supply current and the comparator's kickback on the hold nodes after a
+decision are not modelled.
+
+CPU time
+--------
+
+Each ngspice run is single-threaded. From /usr/bin/time around ``signoff sim`` of one
+bench at one corner, with at most four ngspice runs of the bench at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - slow
+     - fast
+   * - model (transistor column about 190 s of it)
+     - 256 s
+     - 249 s
+     - 267 s
+   * - fit
+     - 62 s
+     - 61 s
+     - 62 s
