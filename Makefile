@@ -157,3 +157,14 @@ timing-plot:
 		rtl/trim_sar.sv rtl/column_model.sv bench/logic/frame_timing_tb.sv
 	cd build/logic && vvp -n frame_timing.vvp +vcd=frame_timing.vcd
 	$(PLOT_PYTHON) tools/plot_timing.py $(TIMING_VCD) doc/plots/frame_timing.png
+
+# the datasheet's table of rows from a finished `make signoff` (RUN_ROOT holds a folder a
+# configuration); RUN_NAME says which run that was
+RUN_ROOT ?= build/signoff
+RUN_NAME ?= signoff run of commit $(shell git rev-parse --short HEAD)
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) tools/datasheet.py doc/datasheet.md --areas $(RUN_ROOT) \
+		--set "$(RUN_NAME), models configuration=$(RUN_ROOT)/cedmaccolumn" \
+		--set "$(RUN_NAME), integrator's configuration (kind analog)=$(RUN_ROOT)/integrator" \
+		--set "$(RUN_NAME), sampler's configuration (kind analog)=$(RUN_ROOT)/sampler"

@@ -32,6 +32,13 @@ class Summary(unittest.TestCase):
             datasheet.summary([])
 
 
+class Views(unittest.TestCase):
+    def test_bench_sets_the_view(self):
+        self.assertEqual(datasheet.view({"figure": "model.agree_pct"}), datasheet.VIEWS["model"])
+        self.assertEqual(datasheet.view({"figure": "flow.hold_slack_ns"}), datasheet.VIEWS["flow"])
+        self.assertEqual(datasheet.view({"figure": "column.err_max_pct"}), datasheet.TRANSISTORS)
+
+
 class Inputs(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()
