@@ -219,6 +219,15 @@ Other targets:
 
 | target | what it does |
 |---|---|
+| `make model` | the model bench at tt: block runs, fit, the transistor column and the fitted model on the same sequence, model.agree_pct |
+| `make fit` | the fit bench at every corner: fitted parameters against the design's values |
+| `make logic-bench` | the self-checking bench of trim_sar around the model, and the reset test, in Icarus |
+| `make flow` | trim_sar through the stock OpenROAD flow and OpenSTA at slow and fast, in build/flow |
+| `make model-linearity MODEL_PARAMS="..."` | the model's linearity over the whole weight and drop plane, one run for each fitted parameter file |
+| `make model-calsweep MODEL_PARAMS="..."` | the model's calibration over a sweep of dark offsets across and beyond the trim range |
+| `make noise` | the noise bench at every corner (an estimate, doc/noise.rst) |
+| `make datasheet` | the datasheet's table of rows from a finished `make signoff` (RUN_ROOT, RUN_NAME) |
+| `make datasheet-plots RUN=...`, `make timing-plot` | the datasheet's curves from a run folder, and the frame timing diagram |
 | `make gds` | draws build/gds/integrator.gds and build/gds/sampler.gds from the KLayout scripts |
 | `make pex` | extracts both blocks with `signoff extract` |
 | `make layout-plots` | redraws the two layout PNGs from the GDS |
@@ -226,7 +235,10 @@ Other targets:
 | `make blocks` | the integ, comp and dac benches at every corner and under mismatch |
 | `make crossings` | the shortest benches at the crossings of the ranges |
 | `make plots` | the waveform plot from the last `make typ` (needs matplotlib and numpy) |
-| `make model` | not built yet; it fails with a pointer to `signoff/pending` |
+
+The fit bench writes each corner's fitted parameters to its run folder
+(build/signoff/cedmaccolumn.sim.fit/spec/fit/CORNER/column_model_params.txt), which is the
+file that the model sweeps take.
 
 Power-up. CAL must come at least 2 us after the supplies are up, with VCOL, VCOLP, VTOP,
 VRST and IBIAS at their levels within 1 us of the supplies. The trim DAC's reference
@@ -244,9 +256,11 @@ The project needs these, installed on the machine:
 
 - `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS is signed off.
   SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
-- ngspice 45 with XSPICE, d_cosim and OSDI, Icarus Verilog 13 (ivlng for d_cosim), OpenVAF,
-  Yosys, KLayout 0.30 (the layout scripts and DRC), Magic and Netgen (extraction and LVS,
-  through `signoff`), Python 3.
+- ngspice 45 with XSPICE, d_cosim and OSDI, Icarus Verilog 13 (ivlng for d_cosim, and the
+  model, logic bench and reset test), OpenVAF, Yosys with read_slang, OpenROAD with
+  OpenSTA and OpenROAD-flow-scripts in $FLOW_HOME (the flow of trim_sar), KLayout 0.30 (the
+  layout scripts and DRC), Magic and Netgen (extraction and LVS, through `signoff`),
+  Python 3, and matplotlib for the plots.
 - The IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`.
 
 ## Layout of the repository
@@ -255,8 +269,9 @@ The project needs these, installed on the machine:
 |---|---|
 | ip/ | the five blocks, the column top and the logic interface |
 | layout/ | the KLayout scripts of the integrator and the sampler, and their drawing primitives |
-| rtl/ | the trim search and its d_cosim wrapper |
-| bench/ | ngspice benches, the weight and photodiode bench models |
+| rtl/ | the trim search, its d_cosim wrapper and the real-number model of the column |
+| flow/ | the OpenROAD flow's design configuration, SDC and OpenSTA script for trim_sar |
+| bench/ | ngspice benches, the weight and photodiode bench models; bench/logic/ the Icarus testbenches |
 | tools/ | the measurement module, the column and power-up benches' runners and the plot scripts |
 | tests/ | unit tests of the measurement module, test inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (models, integrator, sampler), the locked limits and the pending list |
