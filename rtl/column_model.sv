@@ -13,6 +13,11 @@ module column_model #(
     parameter real PIXEL_SLOPE  = 0.035,
     parameter real PIXEL_RES    = 0.0,
 
+    // photodiode step at the release of PRST (V), and the further shift of a frame that
+    // follows another, released while COL recovers from the Cf short
+    parameter real PIXEL_RELEASE      = 0.0,
+    parameter real PIXEL_RELEASE_BACK = 0.0,
+
     // trim DAC sink currents (A)
     parameter real DAC_BIT0     = 55e-9,
     parameter real DAC_BIT1     = 110e-9,
@@ -125,15 +130,38 @@ module column_model #(
              + (sink ? DAC_HALF : 0.0);
     endfunction
 
-    // photodiodes sit at VRST while PRST holds them
+    // photodiodes sit at VRST while PRST holds them, and step by release_step when it lets go
+    real release_step, clock_period, last_clock, integration_end;
+
+    initial begin
+        release_step = 0.0;
+        clock_period = 100.0;
+        last_clock = 0.0;
+        integration_end = -1e9;
+    end
+
+    always @(posedge CLK) begin
+        if (last_clock > 0.0)
+            clock_period = $realtime - last_clock;
+        last_clock = $realtime;
+    end
+
+    always @(negedge flip)
+        integration_end = $realtime;
+
+    // Calibration frames release PRST one cycle after the previous frame's integration ends.
+    always @(posedge prst_n)
+        release_step = PIXEL_RELEASE
+                     + ($realtime - integration_end < 1.5 * clock_period ? PIXEL_RELEASE_BACK : 0.0);
+
     function automatic real photodiode(input real pd);
-        return prst_n ? pd : VRST;
+        return prst_n ? pd + release_step : VRST;
     endfunction
 
     real column_current;
 
-    always @(sel or prst_n or TRIM or half or VDD or VRST or PD1 or PD2 or PD3 or PD4
-             or G1 or G2 or G3 or G4) begin
+    always @(sel or prst_n or release_step or TRIM or half or VDD or VRST
+             or PD1 or PD2 or PD3 or PD4 or G1 or G2 or G3 or G4) begin
         column_current = 0.0;
         if (sel)
             column_current = pixel_current(G1, VDD, photodiode(PD1))

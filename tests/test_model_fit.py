@@ -126,6 +126,30 @@ class Dac(unittest.TestCase):
             model_fit.dac_linearity([1.0] * 64)
 
 
+class Release(unittest.TestCase):
+    def test_known_levels(self):
+        # PD 10 mV above VRST after the release, 2.7 mV lower over a back-to-back frame
+        parameters, _ = model_fit.fit_release(case("release.log"))
+        self.assertAlmostEqual(parameters["PIXEL_RELEASE"], 0.010, places=9)
+        self.assertAlmostEqual(parameters["PIXEL_RELEASE_BACK"], -0.0027, places=9)
+
+    def test_levels_below_reset(self):
+        text = read_text(os.path.join(CASES, "release.log"))
+        lowered = text.replace("vrst_release = 0.58", "vrst_release = 0.6").replace(
+            "vrst_window = 0.5802", "vrst_window = 0.6002")
+        parameters, _ = model_fit.fit_release(measure.parse_figures(lowered))
+        self.assertAlmostEqual(parameters["PIXEL_RELEASE"], -0.010, places=9)
+        self.assertAlmostEqual(parameters["PIXEL_RELEASE_BACK"], -0.0027, places=9)
+
+    def test_missing_and_garbled_fail(self):
+        text = read_text(os.path.join(CASES, "release.log"))
+        for broken in (text.replace("pd_window_3 = 0.5895\n", ""), text.replace("pd_release_2 = 0.591", "pd_release_2 = x"),
+                       text.replace("pd_release_1 = 0.589", "pd_release_1 = -1"),
+                       text.replace("vrst_window = 0.5802", "vrst_window = 0")):
+            with self.assertRaises(measure.MeasureError):
+                model_fit.fit_release(measure.parse_figures(broken))
+
+
 class Integrator(unittest.TestCase):
     def test_known_frames(self):
         parameters, figures = model_fit.fit_integrator(case("integ.log"))
@@ -185,7 +209,7 @@ def write_folder(folder, pixel=None, dac=None):
         os.makedirs(os.path.join(folder, block))
         with open(os.path.join(folder, block, "run.log"), "w") as handle:
             handle.write(text)
-    for block in ("integ", "comp", "cap"):
+    for block in ("release", "integ", "comp", "cap"):
         os.makedirs(os.path.join(folder, block))
         shutil.copy(os.path.join(CASES, f"{block}.log"), os.path.join(folder, block, "run.log"))
 

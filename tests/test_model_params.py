@@ -21,7 +21,7 @@ class ModelParameters(unittest.TestCase):
         self.assertEqual(self.known["CF"], 10.56e-12)
         self.assertEqual(self.known["DAC_BIT5"], 1760e-9)
         self.assertEqual(list(self.known)[0], "PIXEL_VSG")
-        self.assertEqual(len(self.known), 21)
+        self.assertEqual(len(self.known), 23)
 
     def test_known_file(self):
         values = model_params.read_parameters(self.text, self.known)

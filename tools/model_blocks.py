@@ -9,13 +9,14 @@ import model_fit
 DECKS = {
     "integ": "bench/fit_integ.sp",
     "pixel": "bench/pixel.sp",
+    "release": "bench/fit_release.sp",
     "comp": "bench/fit_comp.sp",
     "dac": "bench/fit_dac.sp",
     "cap": "bench/fit_cap.sp",
 }
 
 # longest first, so that side by side they end together
-ORDER = ("integ", "pixel", "comp", "dac", "cap")
+ORDER = ("integ", "release", "pixel", "comp", "dac", "cap")
 
 # ngspice runs of one bench at a time, one corner
 AT_ONCE = 4

@@ -22,7 +22,8 @@ MODEL = os.path.join(ROOT, "rtl", "column_model.sv")
 I_REF = 1e-6
 TRIM_CODES = 64
 CF_UNITS = 16
-BLOCKS = ("pixel", "dac", "integ", "comp", "cap")
+BLOCKS = ("pixel", "release", "dac", "integ", "comp", "cap")
+PIXELS = 4
 
 # frames of bench/fit_integ.sp
 DARK, FULL, OVER_RANGE, OVER_TRIM = range(4)
@@ -135,6 +136,26 @@ def fit_pixel(figures):
     errors = [(pixel_current(parameters, weight, headroom) - current) / measure.FULL_SCALE_A * 100
               for weight, headroom, current in points]
     return parameters, {"pixel_fit_err_max_pct": abs(measure.worst(errors))}
+
+
+def fit_release(figures):
+    """Photodiode level after the release of PRST, from bench/fit_release.sp.
+
+    PIXEL_RELEASE is the step 20 ns after a release on a settled column, as in a read.
+    PIXEL_RELEASE_BACK is how far the level over a dark frame's window sits from that when
+    the frame follows another, as calibration frames do. Both are averages over the pixels.
+    """
+    reset = need(figures, "vrst_release")
+    if abs(need(figures, "vrst_window") - reset) > 0.01:
+        raise MeasureError("VRST over the window is not VRST at the release")
+    release = [need(figures, f"pd_release_{k}") for k in range(1, PIXELS + 1)]
+    window = [need(figures, f"pd_window_{k}") for k in range(1, PIXELS + 1)]
+    for level in release + window:
+        if not abs(level - reset) < 0.1:
+            raise MeasureError(f"PD at {level:g} V is no step from VRST at {reset:g} V")
+    step = sum(release) / PIXELS - reset
+    back = sum(window) / PIXELS - need(figures, "vrst_window") - step
+    return {"PIXEL_RELEASE": step, "PIXEL_RELEASE_BACK": back}, {}
 
 
 # trim DAC
@@ -260,7 +281,8 @@ def fit(runs):
     if missing:
         raise MeasureError("no run of " + ", ".join(missing))
     parameters, figures = {}, {}
-    for part in (fit_pixel(runs["pixel"]), fit_dac(runs["dac"]), fit_integrator(runs["integ"])):
+    for part in (fit_pixel(runs["pixel"]), fit_release(runs["release"]), fit_dac(runs["dac"]),
+                 fit_integrator(runs["integ"])):
         parameters.update(part[0])
         figures.update(part[1])
     part = fit_comparator(runs["comp"], parameters["PEDESTAL"], parameters["PEDESTAL_SLOPE"])
@@ -333,7 +355,7 @@ def fit_folder(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", help="folder with pixel, dac, integ, comp and cap run folders")
+    parser.add_argument("folder", help="folder with pixel, release, dac, integ, comp and cap run folders")
     parser.add_argument("--parameters", help="'NAME = value' file to write")
     parser.add_argument("--include", help="SV include to write")
     args = parser.parse_args(argv)
