@@ -3,11 +3,14 @@ Real-number model and its fit
 
 ``rtl/column_model.sv`` is the column as equations around the real ``trim_sar``. Each pixel
 sources G(VDD - V(PD) - Vsg(I)) with Vsg(I) = PIXEL_VSG + PIXEL_SLOPE ln(I/1 uA) +
-PIXEL_RES I, the trim DAC sinks the sum of its bit currents, and the integrator output falls
-from VTOP by INTEG_GAIN times the net charge over CF, inside VINT_MIN and VINT_MAX. The
-sampler holds VINT - VTOP with a pedestal and a slope on it and lets it droop, and the
-comparator decides the held difference against COMP_OFFSET. The model calibrates itself,
-because the logic is the real one.
+PIXEL_RES I. A photodiode sits at VRST while PRST holds it and at its own level plus a
+release step once PRST lets go. The step is PIXEL_RELEASE, and PIXEL_RELEASE_BACK is added
+when the release comes within 1.5 clock periods of the end of an integration, which is the
+case in every calibration frame but the first. The trim DAC sinks the sum of its bit
+currents, and the integrator output falls from VTOP by INTEG_GAIN times the net charge over
+CF, inside VINT_MIN and VINT_MAX. The sampler holds VINT - VTOP with a pedestal and a slope
+on it and lets it droop, and the comparator decides the held difference against
+COMP_OFFSET. The model calibrates itself, because the logic is the real one.
 
 How the parameters are fitted
 -----------------------------
@@ -27,6 +30,11 @@ override list that a testbench includes.
      - ``bench/pixel.sp``
      - PIXEL_VSG, PIXEL_SLOPE, PIXEL_RES, by least squares on Vsg with each point weighted
        by its G, so that the error in current is what is minimised
+   * - four pixels at 4 uS with floating dark photodiodes on the integrator and trim DAC
+       (code 32), released from an idle column and then in a frame straight after another
+     - ``bench/fit_release.sp``
+     - PIXEL_RELEASE (PD 20 ns after the first release, less VRST), PIXEL_RELEASE_BACK (PD
+       over the second frame's integration window, less VRST and PIXEL_RELEASE)
    * - trim DAC at all 64 codes and the half-LSB sink, COL at VCOL through 1 kOhm
      - ``bench/fit_dac.sp``
      - DAC_ZERO and DAC_BIT0 to DAC_BIT5 by least squares over the 64 codes, DAC_HALF as
@@ -72,8 +80,8 @@ The FLIP edge kicks COL, and each floating PD with it, for some 20 ns, so a read
 itself comes out 2.5 mV low at tt (doc/failures/model-drop-at-flip.rst).
 
 The figures below are from ``signoff sim signoff/cedmaccolumn.toml model --corner C`` on
-the tree of commit b876bcf with the drop read over the window (integrator and sampler
-extracted, the rest schematic; the model in Icarus).
+the tree of commit 8021c21 (integrator and sampler extracted, the rest schematic; the model
+in Icarus).
 
 .. list-table:: Model against transistors, %FS
    :header-rows: 1
@@ -86,45 +94,63 @@ extracted, the rest schematic; the model in Icarus).
      - agree_pct
      - trim codes (transistors, model)
    * - tt
-     - 33.29, 33.76
-     - 33.55, 34.26
-     - 47.24, 47.90
-     - 19.87, 20.09
-     - 0.71
-     - 29, 31
+     - 33.29, 33.36
+     - 33.55, 33.59
+     - 47.24, 47.41
+     - 19.87, 19.89
+     - 0.17
+     - 29, 29
    * - slow
-     - 28.25, 30.39
-     - 27.47, 29.76
-     - 40.40, 42.77
-     - 17.12, 18.88
-     - 2.36 (limit 2)
-     - 32, 33
+     - 28.25, 28.84
+     - 27.47, 28.02
+     - 40.40, 41.13
+     - 17.12, 17.49
+     - 0.73
+     - 32, 32
    * - fast
-     - 39.99, 39.44
-     - 42.25, 42.05
-     - 56.27, 55.93
-     - 23.71, 22.85
-     - 0.86
-     - 26, 28
+     - 39.99, 40.02
+     - 42.25, 42.24
+     - 56.27, 56.40
+     - 23.71, 23.68
+     - 0.13
+     - 26, 26
+
+The release terms fitted in the same runs:
+
+.. list-table:: Photodiode steps, mV
+   :header-rows: 1
+
+   * - corner
+     - PIXEL_RELEASE
+     - PIXEL_RELEASE_BACK
+   * - tt
+     - 13.88
+     - -0.79
+   * - slow
+     - 10.92
+     - -3.32
+   * - fast
+     - 17.53
+     - -0.42
+
+Without the release terms (commit b876bcf) the model calibrated one or two codes above the
+column and agree_pct was 0.71, 2.36 and 0.86 %FS at tt, slow and fast
+(doc/failures/model-agreement-slow.rst).
 
 What the model leaves out
 -------------------------
 
-The model's photodiodes sit at VRST until PRST is released and then at the level that the
-testbench gives. On transistors the release lifts every PD by 11 mV at slow and 14 mV at tt,
-and in back-to-back calibration frames by about 2.5 mV less than in a read
-(doc/failures/pixel-release-coupling.rst). The model therefore calibrates against more
-dark current than the column and ends one or two codes higher. Its residual
-is as small, but the two residuals fall at different points of the LSB, which moves every
-read by up to one LSB between model and transistors (0.94 %FS at fast).
+The release terms are fitted at one weight (4 uS on every pixel) and with the trim DAC at
+code 32. The step depends a little on both, and the model applies the one figure to every
+pixel.
 
-The model has no coupling between COL and the photodiodes. At the FLIP edge the column's
-floating photodiodes follow the kick on COL, and the column integrates about 2 mV less than
-the same integrator, pixels and DAC with their photodiodes driven (tt, pattern 1). At slow
-the column reads 1.8 %FS less signal than that replica. The integrator itself is not
-linear in current either: at slow its charge gain against CF is 1.014 at full scale and
-1.040 at half scale, and the model takes the full-scale figure. These together leave the
-slow corner over the 2 %FS row (doc/failures/model-agreement-slow.rst).
+The model has no coupling between COL and the photodiodes at the FLIP edge. There COL is
+kicked by about 0.17 V and the column's floating photodiodes follow it, and the column
+integrates less than the same integrator, pixels and DAC with their photodiodes driven.
+The integrator itself is not linear in current either: at slow its charge gain against CF
+is 1.014 at full scale and 1.040 at half scale, and the model takes the full-scale figure.
+Neither has a term in the model, and the model reads 0.37 to 0.73 %FS above the column at
+slow.
 
 Noise, mismatch, supply current and the comparator's kickback on the hold nodes after a
 decision are not modelled.
@@ -143,10 +169,14 @@ bench at one corner, with at most four ngspice runs of the bench at a time:
      - slow
      - fast
    * - model (transistor column about 190 s of it)
-     - 256 s
-     - 249 s
-     - 267 s
+     - 303 s
+     - 285 s
+     - 315 s
    * - fit
-     - 62 s
-     - 61 s
-     - 62 s
+     - not run alone
+     - 84 s
+     - not run alone
+
+The fit bench at all three corners in one call took 303 s. The release run adds about 22 s
+a corner to the fit bench and 30 to 50 s to the model bench, against 61 s and 249 to 267 s
+before it.

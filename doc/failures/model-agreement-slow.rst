@@ -30,7 +30,34 @@ Three parts were found, in runs made by hand from the bench's own decks:
 
 Fix
 ---
-None yet, and the row stays in signoff/pending. A release step for the model's photodiodes,
-fitted from a pixel run, would take out the first part and most likely bring both
-calibrations to one code. The other two parts are column behaviour that the model's
-equations have no term for.
+A release step for the model's photodiodes was the one attempt. The model gained
+PIXEL_RELEASE, the PD step when PRST lets go on a settled column, and PIXEL_RELEASE_BACK,
+the further shift of PD over a frame whose release comes one cycle after the previous
+integration, as in calibration. Both are fitted from ``bench/fit_release.sp`` (four pixels
+at 4 uS with floating dark photodiodes on the integrator and trim DAC), never from the
+column run. At slow they came out at 10.92 mV and -3.32 mV, and the model then calibrated to
+the column's own code.
+
+.. list-table:: Model bench after the fix, commit 8021c21 (integrator and sampler extracted, the rest schematic)
+   :header-rows: 1
+
+   * - corner
+     - PIXEL_RELEASE, PIXEL_RELEASE_BACK (mV)
+     - trim codes (transistors, model)
+     - agree_pct (%FS)
+   * - tt
+     - 13.88, -0.79
+     - 29, 29
+     - 0.17
+   * - slow
+     - 10.92, -3.32
+     - 32, 32
+     - 0.73
+   * - fast
+     - 17.53, -0.42
+     - 26, 26
+     - 0.13
+
+The row of 2 %FS is met at every corner. The model still reads 0.37 to 0.73 %FS above the
+column at slow. The integrator's charge gain against charge and the photodiodes' coupling
+at FLIP have no term in the model yet.
