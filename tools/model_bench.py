@@ -96,8 +96,7 @@ def main():
     figures["residual_transistor_pct"] = measure.out_pct(measure.need(column, "out_residual"))
     figures["residual_model_pct"] = measure.out_pct(measure.need(model, "out_residual"))
     measure.print_figures(figures)
-    for name, value in parameters.items():
-        print(f"{name} = {value:.6g}")
+    model_fit.print_parameters(parameters)
     return 0
 
 

@@ -10,14 +10,12 @@ parameters both as 'NAME = value' lines and as the override list of an SV includ
 import argparse
 import math
 import os
-import re
 import sys
 
 import measure
 from measure import MeasureError, need
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-MODEL = os.path.join(ROOT, "rtl", "column_model.sv")
+import model_params
+from model_params import model_parameters
 
 I_REF = 1e-6
 TRIM_CODES = 64
@@ -30,22 +28,6 @@ DARK, FULL, OVER_RANGE, OVER_TRIM = range(4)
 
 # decisions of bench/fit_comp.sp that climb through the trip point
 COMP_STEPS = range(2, 14)
-
-PARAMETER = re.compile(r"^\s*parameter\s+real\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*,?\s*(//.*)?$")
-
-
-def model_parameters(path=MODEL):
-    """The model's parameters in the order of its source, with their design values."""
-    parameters = {}
-    with open(path) as handle:
-        for line in handle:
-            match = PARAMETER.match(line)
-            if match:
-                parameters[match.group(1)] = float(match.group(2))
-    if not parameters:
-        raise MeasureError(f"no real parameters in {path}")
-    return parameters
-
 
 def solve(matrix, vector):
     """Gaussian elimination with partial pivoting, for the small normal equations here."""
@@ -311,32 +293,21 @@ def write_parameters(path, parameters):
 
 
 def read_parameters(path):
-    """A parameter file back, every line 'NAME = value' with a name of the model."""
-    design = model_parameters()
-    parameters = {}
+    """A parameter file back, every parameter of the model exactly once."""
     with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            if not line.strip():
-                continue
-            match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
-            if not match or match.group(1) not in design:
-                raise MeasureError(f"{path}:{number}: not a model parameter line")
-            try:
-                parameters[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: {match.group(2)} is no number") from None
-    unfitted = [name for name in design if name not in parameters]
-    if unfitted:
-        raise MeasureError(f"{path}: no value for " + ", ".join(unfitted))
-    return parameters
+        return model_params.read_parameters(handle.read(), model_parameters())
 
 
 def write_include(path, parameters):
     """The SV override list, for column_model #(`include "...") dut (...)."""
-    lines = [f".{name}({value:.9g})" for name, value in parameters.items()]
     with open(path, "w") as handle:
         handle.write("// model parameters written by tools/model_fit.py\n")
-        handle.write(",\n".join(lines) + "\n")
+        handle.write(model_params.override_list(parameters))
+
+
+def print_parameters(parameters):
+    for name, value in parameters.items():
+        print(f"{name} = {value:.6g}")
 
 
 def agreement(transistor, model):
@@ -369,8 +340,7 @@ def main(argv=None):
     if args.include:
         write_include(args.include, parameters)
     measure.print_figures(figures)
-    for name, value in parameters.items():
-        print(f"{name} = {value:.6g}")
+    print_parameters(parameters)
     return 0
 
 

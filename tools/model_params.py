@@ -12,6 +12,8 @@ import os
 import re
 import sys
 
+from measure import MeasureError
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "rtl", "column_model.sv")
 
@@ -19,7 +21,7 @@ DECLARATION = re.compile(r"^\s*parameter\s+real\s+([A-Z_][A-Z0-9_]*)\s*=\s*([^,\
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
-class ParameterError(Exception):
+class ParameterError(MeasureError):
     pass
 
 
