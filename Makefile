@@ -159,7 +159,8 @@ timing-plot:
 	$(PLOT_PYTHON) tools/plot_timing.py $(TIMING_VCD) doc/plots/frame_timing.png
 
 # the datasheet's table of rows from a finished `make signoff` (RUN_ROOT holds a folder a
-# configuration); RUN_NAME says which run that was
+# configuration); RUN_NAME says which run that was, and SCHEMATIC_RUN, SCHEMATIC_NAME add a
+# `signoff sim --schematic` run folder
 RUN_ROOT ?= build/signoff
 RUN_NAME ?= signoff run of commit $(shell git rev-parse --short HEAD)
 .PHONY: datasheet
@@ -167,4 +168,5 @@ datasheet:
 	$(PYTHON) tools/datasheet.py doc/datasheet.md --areas $(RUN_ROOT) \
 		--set "$(RUN_NAME), models configuration=$(RUN_ROOT)/cedmaccolumn" \
 		--set "$(RUN_NAME), integrator's configuration (kind analog)=$(RUN_ROOT)/integrator" \
-		--set "$(RUN_NAME), sampler's configuration (kind analog)=$(RUN_ROOT)/sampler"
+		--set "$(RUN_NAME), sampler's configuration (kind analog)=$(RUN_ROOT)/sampler" \
+		$(if $(SCHEMATIC_RUN),--schematic "$(SCHEMATIC_NAME)=$(SCHEMATIC_RUN)")

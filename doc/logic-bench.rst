@@ -114,7 +114,12 @@ each of 11 weights from 1 to 6 uS and reads them at 11 drops from 0 to 0.25 V. T
 that of the pixel bench: the read less the dark read at the same weight, against four times
 weight times drop, after one gain over the plane. The calibration sweep calibrates dark
 offsets from -3 to 67 LSB in steps of 0.1 LSB and records the code, CAL_ERR and the
-residual frame's result.
+residual frame's result. Its weights are solved with the photodiodes at VRST plus both
+release terms, as the search frames see them, and its DAC's zero current is raised to
+1 uA so that offsets below the range come from weights. The first form solved the weights
+from VRST alone and raised the zero current to 330 nA. With the fitted release steps (11 to
+18 mV) that put every offset low, so the span seemed to reach 67 LSB at codes up to 61,
+and at fast the lowest offsets needed a negative pixel current.
 
 No fitted parameter file was at hand on this branch, so the sweeps were run at commit 77f4305 with the
 design values and with ``tests/cases/column_model_params_handmade.txt``, a hand-made set near
@@ -140,7 +145,9 @@ the slow corner's block figures that is not a fit. These figures come from the m
      - 0.49 %FS
 
 In both sweeps every offset below and above the in-range span raised CAL_ERR, the span had
-no holes, and the code never stepped back as the offset rose.
+no holes, and the code never stepped back as the offset rose. The sweeps with the
+parameters that the fit bench wrote in the CI run of commit 2c4c74f, at each corner, are
+in the datasheet.
 
 Frame timing
 ------------

@@ -37,6 +37,8 @@ class Views(unittest.TestCase):
         self.assertEqual(datasheet.view({"figure": "model.agree_pct"}), datasheet.VIEWS["model"])
         self.assertEqual(datasheet.view({"figure": "flow.hold_slack_ns"}), datasheet.VIEWS["flow"])
         self.assertEqual(datasheet.view({"figure": "column.err_max_pct"}), datasheet.TRANSISTORS)
+        self.assertEqual(datasheet.view({"figure": "settle.t_settle_ns"}, datasheet.SCHEMATIC),
+                         datasheet.SCHEMATIC)
 
 
 class Inputs(unittest.TestCase):
@@ -76,6 +78,13 @@ class Inputs(unittest.TestCase):
         with open(self.values, "w") as handle:
             handle.write("row,where,value,unit,netlist\nnot_a_row,tt,1,%FS,schematic\n")
         self.assertEqual(self.run_main(), 1)
+
+    def test_schematic_set_is_headed_so(self):
+        shutil.copy(CASE, self.values)
+        self.assertEqual(datasheet.main([self.sheet, "--schematic",
+                                         f"test run={os.path.join(self.folder, 'run')}"]), 0)
+        with open(self.sheet) as handle:
+            self.assertIn(f"#### {datasheet.SCHEMATIC}", handle.read())
 
     def test_missing_marker_fails(self):
         shutil.copy(CASE, self.values)

@@ -13,9 +13,9 @@ module calsweep_tb;
     localparam real STEP_LSB = 0.1;
     localparam int  POINTS = 701;
 
-    // The DAC's zero current is raised to 330 nA, so that offsets below the range, which
+    // The DAC's zero current is raised to 1 uA, so that offsets below the range, which
     // pixels alone never give, come from weights. Only the net offset counts for the search.
-    localparam real SINK_ZERO = 330e-9;
+    localparam real SINK_ZERO = 1e-6;
 
 `include "column_instance.svh"
 

@@ -19,13 +19,15 @@ function automatic real pixel_current(input real g, input real vpd);
     return current;
 endfunction
 
-// equal weights that give a dark current, each pixel a quarter of it
+// Equal weights that give a dark current in the search frames, each pixel a quarter of it.
+// Those frames release PRST straight after a frame, so the photodiodes start from VRST
+// plus both release terms.
 function automatic real weight_for(input real dark);
     real share;
     if (dark <= 0.0)
         return 0.0;
     share = dark / 4.0;
-    return share / (vdd - vrst - vsg(share));
+    return share / (vdd - vrst - dut.PIXEL_RELEASE - dut.PIXEL_RELEASE_BACK - vsg(share));
 endfunction
 
 function automatic real dac(input int code, input bit sink, input real zero);

@@ -33,35 +33,55 @@ capacitance; the pixels, trim DAC and comparator are schematics with junction ar
 estimated wire loads. Every bench that holds the integrator or the sampler simulates their
 extracted netlists. signoff labels these rows "on the schematic", because it calls a run
 schematic while any cell of it is undrawn. The figures come from one run of `.ci/run` on a
-clean clone of commit 3e95a44 with an empty HOME (`make test`, 1551 s of wall time on 8
-cores), which ended in SIGNOFF OPEN for each configuration. The clean-clone run of commit
-0473feb, before the pixel and power-up benches were shortened, gave the same figures to
-the digits shown, except pixel linearity at fast (1.22; doc/pixel-linearity.rst).
+clean clone of commit 2c4c74f with an empty HOME (`make test`, 1649 s of wall time on 8
+cores). It ended in SIGNOFF PASS for signoff/cedmaccolumn.toml and in SIGNOFF OPEN for the
+integrator's and sampler's configurations, whose one row each stands in signoff/pending
+with a 'tool:' reason (below). The datasheet, doc/datasheet.md, tables every row from that
+run's values.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
 | column-sum error after calibration and one gain (sum_typ, sum) | at most 5 %FS | 1.18 | 1.08 | 1.57 | met |
 | fitted gain (printed) | | 83.3% | 74.1% | 93.9% | |
 | supply current, readout frame | at most 80 uA | 60.0 | | | met |
-| offset before trim, 40 seeds (printed) | | | 27.2 to 28.4 %FS | | |
+| offset before trim, 40 seeds (printed) | | | 27.3 to 28.4 %FS | | |
 | offset inside the trim range, 40 seeds | 38 of 40 | | 40 of 40 | | met |
-| residual offset within 2% FS, 40 seeds | 38 of 40 | | 40 of 40 (-1.10 to +0.93 %FS) | | met |
+| residual offset within 2% FS, 40 seeds | 38 of 40 | | 40 of 40 (-0.69 to +1.03 %FS) | | met |
 | residual offset within 1% FS (stretch) | 38 of 40 | | 39 of 40 | | met |
-| hold settling to 0.5% of a 0.5 V step | at most 40 ns | | 31.96 | | met, integrator and sampler extracted |
-| hold droop over 2 us | at most 3 mV (stretch 1) | | | 0.918 | met, sampler extracted; stands in for sampler:spec:droop |
-| largest Vgs, Vgd or Vds while boosting | at most 1.32 V | | | 1.289 | met, sampler extracted |
+| hold settling to 0.5% of a 0.5 V step | at most 40 ns | | 31.96 | | met |
+| hold droop over 2 us | at most 3 mV (stretch 1) | | | 0.918 | met; stands in for sampler:spec:droop |
+| largest Vgs, Vgd or Vds while boosting | at most 1.32 V | | | 1.289 | met |
 | largest gate-to-bulk while boosting (printed) | | | | 1.78 V | |
-| integrator loop phase margin, worse phase | at least 45 deg | 66.6 | 62.6 | 74.2 | met, integrator and sampler extracted; stands in for integrator:spec:stability |
-| calibration with four 6 uS weights ends in range (own row) | CAL_ERR low | code 43 (63.6 %FS before trim) | code 47 (38.3 %FS) | code 40 (107.0 %FS) | met |
+| integrator loop phase margin, worse phase | at least 45 deg | 66.6 | 62.6 | 74.2 | met; stands in for integrator:spec:stability |
+| model against transistors, largest difference of the four reads | at most 2 %FS | 0.17 | 0.73 | 0.13 | met (model in Icarus against the transistor column) |
+| logic bench failures; unknown outputs after reset | 0; 0 | 0; 0 | | | met (Icarus) |
+| routing and antenna violations; setup slack at slow; hold slack at fast, 5% derate | 0; 0 ns; 0 ns | 0; 66.62 ns; 0.186 ns | | | met (routed trim_sar) |
+| calibration with four 6 uS weights ends in range (own row) | CAL_ERR low | in range | in range | in range | met |
 | pixel linearity, four pixels at the worst point (own row) | at most 2.5 %FS | 1.46 | 1.95 | 1.21 | met |
 | power-up: code of a CAL 2 us after the supplies against a CAL on a settled column (own row) | within 1 LSB | | 0 | 0 | met |
-| model against transistors | at most 2 %FS | | | | not built |
-| logic bench, reset test, flow | | | | | not built |
+| trim DAC's worst DNL, nominal devices, from the fit (own row) | at most 0.25 LSB | 0.0005 | 0.0014 | 0.0013 | met |
+| fitted Cf against sixteen cap_cmim units (own row) | 0 to 1.5% | 0.80 | 0.73 | 0.89 | met |
 
-The own rows (range_max_weights, pixel_linearity, powerup) are the project's, not the
-specification's. The figures that stand in for the two rows with a 'tool:' reason in
-`signoff/pending` are in the table: signoff holds a row to the schematic while any cell of
-its bench has no layout, and the loop and droop benches keep their real, undrawn loads.
+The own rows (range_max_weights, pixel_linearity, powerup, fit_dac_dnl, fit_cf) are the
+project's, not the specification's. The model, logic and flow rows are judged at tt only
+in name: the model bench runs at every corner, the logic runs in Icarus at no corner, and
+the flow judges its own slow and fast Liberty corners.
+
+Every figure of the rows that the previous CI run (commit 9ea5206) also had came out the
+same to the digits shown, except the spread of the 40 seeds: the weights' instance lines
+moved into an include of their own, which changes the order in which the seeds' mismatch is
+drawn, so each seed now draws other devices. The offset before trim spans 27.35 to 28.43
+%FS (27.16 to 28.39 before) and the residual -0.69 to +1.03 %FS (-1.10 to +0.93), with the
+same counts in and out of each limit.
+
+### Open
+
+signoff/pending holds two rows, both with a 'tool:' reason. signoff holds a row to the
+schematic while any cell of its bench has no layout, and the loop and droop benches keep
+their real loads (pixels, trim DAC, comparator), which have no configuration to be drawn
+under. So integrator:spec:stability and sampler:spec:droop stay open in the drawn blocks'
+own configurations, and the figures above, from the same benches on the extracted blocks
+with their schematic loads, stand in. No row of the specification is missed.
 
 Both drawn blocks pass the kit's DRC with zero errors and match in LVS (signoff/integrator.toml,
 signoff/sampler.toml, same run):
@@ -84,21 +104,40 @@ and the dark read.
 
 ![column bench, pattern 1, tt](doc/plots/column_tt_pattern1.png)
 
-Known limit. With the 8u/0.5u multiplier a read sits 0.44 to 0.50 %FS below the
+Known limits. With the 8u/0.5u multiplier a read sits 0.44 to 0.50 %FS below the
 calibration's residual frame at slow, over the 0.2% that the error budget gives
 feedthrough, because COL is still settling when PRST is released in back-to-back
 calibration frames (doc/failures/pixel-release-coupling.rst). It stays inside the
-column-sum error of the row sum.
+column-sum error of the row sum. The verify frame does not see a search bit that was kept
+wrongly; the logic bench keeps that case as a listed miss (logic.known_misses = 1,
+doc/failures/verify-misses-kept-bit.rst).
+
+### The model, the logic and the flow
+
+The real-number model, `rtl/column_model.sv`, runs the real trim_sar around the column's
+equations, and every parameter is fitted at each corner from short block runs
+(doc/model.rst). The model bench runs those block runs beside one transistor column (one
+calibration with pattern 1's weights, then the four patterns read back to back with the
+weights stepped by a bench model), runs the fitted model in Icarus through the same
+sequence, and compares the reads with no gain in between. Both calibrations end at the same
+code at every corner. The fit bench runs the same block runs and holds two fitted figures
+against the design's own values. The logic bench (doc/logic-bench.rst) runs 189 checks of
+trim_sar around the model and the reset test 801 resets, and the flow (doc/trim-flow.rst)
+takes trim_sar through the stock OpenROAD flow with CORNERS = slow fast. The datasheet has
+the model's linearity over the whole plane and its calibration over a sweep of dark
+offsets, with a comparison at a few points against the transistors.
 
 ### Faults planted by CI
 
 | fault | patch | what it plants | caught by |
 |---|---|---|---|
-| pixel_multiplier_narrow | tests/faults/pixel_multiplier_narrow.patch | the pixel's multiplier at 2u of width instead of 8u | pixel_linearity (models configuration) |
+| pixel_multiplier_narrow | tests/faults/pixel_multiplier_narrow.patch | the pixel's multiplier at 2u of width instead of 8u | pixel_linearity (2.42 to 3.47 %FS, missed at slow and one more corner) |
+| dac_bit_short | tests/faults/dac_bit_short.patch | trim DAC bit 4 drawn with 15 units instead of 16 | fit_dac_dnl (1.019 to 1.026 LSB) |
+| verify_sign_inverted | tests/faults/verify_sign_inverted.patch | the verify frame's check in trim_sar.sv with its sign inverted | logic_bench (79 failures) |
 | hold_plate_open | tests/faults/hold_plate_open.patch | the TopMetal1 strip from each switch up to its capacitor's top plate left out of the sampler's layout script (`build = "make gds"`) | LVS of the sampler |
 
-Both were caught in the run above. The circuit fault that must move a figure of the model
-and the logic fault stand in `signoff/pending` until the model and the logic bench exist.
+All four were caught in the run above (faults check of signoff/cedmaccolumn.toml, 3 of 3,
+73 s; of signoff/sampler.toml, 1 of 1).
 
 ### Benches that no row uses
 
@@ -139,36 +178,40 @@ every figure and what that costs.
 
 ### CPU time
 
-In the CI run above the spec check of the models configuration took 1438 s of wall time, its
-faults check 21 s, and the whole of `.ci/run` 1551 s, on 8 cores. Each ngspice run is
-single-threaded. The table gives each run's time from its run folder's file times in that
-CI run. The cal, power-up and short runs ran at most eight side by side, so their times are
-close to CPU time. The column bench's twelve runs started together beside the first cal
-seeds, so their 7.8 to 8.5 minutes there are wall time; one of them (tt, pattern 1), rerun
-alone from the same deck under /usr/bin/time, took 196 s of CPU time. The machine's speed
-varies from run to run: the cal seeds that ran without the column beside them took 2.6 to
-3.5 minutes here and 2.1 to 2.6 minutes in the CI run of 0473feb.
+In the CI run above the spec check of the models configuration took 1492 s of wall time,
+its faults check 73 s, and the whole of `.ci/run` 1649 s on 8 cores, with 200 minutes of
+user CPU time in all. Each ngspice run is single-threaded. The table gives each run's time
+from its run folder's file times in that run. Where more runs than cores ran at once (the
+column bench's twelve runs start together beside the first cal seeds) these times are
+wall time, not CPU time; one column run (tt, pattern 1), rerun alone under /usr/bin/time,
+took 196 s of CPU time.
 
-| bench | runs in CI | time of one run | CPU time in all |
+| bench | runs in CI | time of one run | time in all |
 |---|---|---|---|
-| column | 12 (4 patterns at 3 corners) | 3.3 min CPU (tt, alone) | about 40 min |
-| cal | 40 seeds at slow, and range_max_weights at 3 corners | 2.6 to 3.5 min | about 130 min |
-| powerup | 4 (early and late CAL at slow and fast) | 3.4 to 3.9 min | 14.5 min |
-| pixel | 3 | 0.3 to 0.4 min | 1.1 min |
-| loop | 3, and 3 more in the integrator's configuration | 1.0 to 1.5 min | about 7 min |
-| settle, stress, droop | 1 each, droop again in the sampler's configuration | 1.7, 1.0, 0.4 min | 3.5 min |
-| fault pixel_multiplier_narrow | the pixel bench at 3 corners | under 0.4 min | 1 min |
+| column | 12 (4 patterns at 3 corners) | 3.3 min CPU (tt, alone); 7.3 to 8.0 min of wall time in CI | about 40 min CPU |
+| cal | 40 seeds at slow, and range_max_weights at 3 corners | 2.1 to 5.6 min | 130 min |
+| model | 3 (block runs and the transistor column side by side, then Icarus) | 5.4 to 5.9 min of wall time; 4.7 to 5.3 min CPU (doc/model.rst) | about 15 min CPU |
+| powerup | 4 (early and late CAL at slow and fast) | 3.7 to 4.2 min | 16 min |
+| fit | 3 (the model's block runs, up to four side by side) | 0.8 to 0.9 min of wall time, 1.4 min CPU | about 4 min CPU |
+| flow | 1 (OpenROAD flow on 2 cores, OpenSTA at slow and fast) | 2.6 min of wall time | about 3 min CPU |
+| logic | 1 (Icarus) | 6 s | 6 s |
+| pixel | 3 | 0.2 to 0.4 min | 0.9 min |
+| loop | 3, and 3 more in the integrator's configuration | 1.3 to 1.9 min | about 9 min |
+| settle, stress, droop | 1 each, droop again in the sampler's configuration | 1.5, 1.0, 0.4 min | 3.3 min |
+| faults | pixel at 3 corners, fit at 3 corners, logic once | | 73 s of wall time |
 
-The runs of the own rows start after those of the specification's rows, in the order of
-the rows; in this run the last of them, the power-up and range_max_weights runs, ended the
-spec check 24 minutes after it began. Until commit 0473feb the power-up bench was one run
-of 33.5 us with two CALs, which took 5.6 to 6.3 minutes at the end of CI, and the pixel
-bench solved each point as an operating point of its own (doc/power-up.rst,
-doc/pixel-linearity.rst).
+The runs start in the order of the rows, the locked file's first, then the own rows. The
+model bench was the one addition that mattered: it and the fit bench added about 20 CPU
+minutes, and the spec check took 54 s longer than in the clean-clone run of 3e95a44 (1438 s). Until commit
+0473feb the power-up bench was one run of 33.5 us with two CALs, which took 5.6 to 6.3
+minutes at the end of CI, and the pixel bench solved each point as an operating point of its
+own (doc/power-up.rst, doc/pixel-linearity.rst).
 
-The column, cal and power-up decks set `.option reltol=1e-3` over the configuration's
-1e-4; doc/simulator-settings.rst compares every figure that they feed at both settings
-(largest change 0.022 %FS, under a tenth of each margin).
+The column, cal, power-up and model column decks set `.option reltol=1e-3` over the
+configuration's 1e-4; doc/simulator-settings.rst compares every figure that they feed at
+both settings (largest change 0.022 %FS, under a tenth of each margin). Giving trtol back
+to 7 with the logic in the circuit (`set xtrtol=7`) would have halved these runs, but it
+moved the photodiode drops by 2% and two trim codes, so it is not used.
 
 ## Ports
 
@@ -214,6 +257,11 @@ Two commands:
   read of the four test patterns, the gain fit and the supply current.
 - `make test` builds the logic, the bench models and the two layouts from source, runs the
   measurement module's tests, and runs `signoff run` on every configuration in `signoff/`.
+
+The datasheet, doc/datasheet.md, gives the ports, modes, frame timing, the delay from the
+supplies to CAL, every row with its figures over the corners, the main curves, the model's
+sweeps, a noise estimate and the limits of use. Its table of rows is written by
+`make datasheet` from a finished `make signoff`.
 
 Other targets:
 
