@@ -76,7 +76,8 @@ IBIAS at their levels within 1 us of the supplies. The trim DAC's reference (abo
 sink gates) charges from a replica of the pixels, and a calibration before it has settled
 trims against a wrong LSB. The row powerup holds a CAL 2 us after the supplies to the code
 of a CAL on a settled column, at slow and fast. Delays down to 0.6 us gave the same code at
-slow, and at fast only 2 us was run.
+slow, and at fast only 2 us was run (schematic runs of the power-up bench in
+doc/power-up.rst).
 
 ## Performance
 
@@ -247,7 +248,8 @@ photodiodes' coupling at FLIP (doc/model.rst).
 
 ngspice's devices make no noise in a transient and it has no periodic noise analysis, so
 these figures are an estimate from `.noise` at fixed operating points, with kT/C added by
-hand (`make noise`, integrator and sampler extracted, the other blocks schematic). Figures
+hand (`signoff sim` of the noise bench at each corner on commit 5f9dd9a, integrator and
+sampler extracted, the other blocks schematic). Figures
 are in uV rms from 158.5 kHz up.
 
 | term | tt | slow | fast |
