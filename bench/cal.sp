@@ -2,8 +2,13 @@ cedmaccolumn: power-up calibration of a dark column
 .include $ROOT/ip/column.spice
 .include $ROOT/ip/trim_sar_io.spice
 .include $ROOT/bench/models/photodiode.spice
+.include $ROOT/bench/include/frame_timing.spice
 
+* The codes are read 250 ns after the residual frame's track, which falls one cycle before
+* the calibration's end, so the run stops 50 ns after that.
 .param tcal=0.5u
+.param tstop={tcal + tsync + tcalibration + 150n}
+.csparam tstop={tstop}
 
 * pattern 2 weights, or four 6 uS weights with maxweights=1, drawn with a 2% sigma
 * unless weightsigma=0
@@ -42,7 +47,7 @@ set num_threads=1
 optran 1 1 1 1n 2u 0
 save v(vddd) v(vhold) v(vref) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(cal_done) v(cal_err)
 + v(cal) v(xcol.track) v(xcol.vint)
-tran 1n 14.8u 0 5n
+tran 1n $&tstop 0 5n
 .include $ROOT/bench/include/calibration_measures.spice
 .include $ROOT/bench/include/weight_measures.spice
 .endc

@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 // Frame sequencer and 6-bit successive-approximation trim search for one column.
-// Every frame is a fixed run of 15 clock cycles: a pixel reset cycle, a release cycle and
-// the 13 cycles of the integrator frame, with the comparator clocked in the last one.
+// Every frame is a fixed run of 15 clock cycles: two pixel reset cycles, then the 13 cycles of
+// the integrator frame, whose first cycle releases PRST and whose last clocks the comparator.
 // Calibration runs an offset frame, six search frames from the MSB down, a verify frame
 // and a residual frame; reads use the final code with the half-LSB sink on.
 
@@ -28,7 +28,8 @@ module trim_sar (
     typedef enum logic [1:0] {IDLE, EXPOSED, CALIBRATE, READ} state_t;
 
     localparam logic [3:0] CYCLE_RESET   = 4'd0;
-    localparam logic [3:0] CYCLE_RELEASE = 4'd1;
+    localparam logic [3:0] CYCLE_RELEASE = 4'd2;
+    localparam logic [3:0] CYCLE_FRAME   = 4'd2;
     localparam logic [3:0] CYCLE_LAST    = 4'd14;
 
     localparam logic [3:0] FRAME_OFFSET   = 4'd0;
@@ -62,6 +63,7 @@ module trim_sar (
     logic       error_next, done_next;
     logic [5:0] code_next;
     logic       half_next;
+    logic       read_pending, pending_next;
 
     // code and sink of a calibration frame
     function automatic logic [6:0] frame_setting(input logic [3:0] index, input logic [5:0] found);
@@ -96,6 +98,7 @@ module trim_sar (
         done_next = cal_done;
         code_next = trim;
         half_next = half;
+        pending_next = read_pending;
 
         case (state)
             IDLE: begin
@@ -110,17 +113,22 @@ module trim_sar (
                 end else if (exp_request) begin
                     state_next = EXPOSED;
                     cycle_next = CYCLE_RESET;
+                    pending_next = rd_request;
                 end else if (rd_request) begin
                     state_next = READ;
                     cycle_next = CYCLE_RESET;
                 end
             end
 
+            // A read that comes while PRST still holds the photodiodes waits for the release.
             EXPOSED: begin
-                cycle_next = CYCLE_RELEASE;
-                if (rd_request && cycle == CYCLE_RELEASE) begin
+                if (cycle != CYCLE_RELEASE) begin
+                    cycle_next = cycle + 4'd1;
+                    pending_next = read_pending || rd_request;
+                end else if (read_pending || rd_request) begin
                     state_next = READ;
-                    cycle_next = CYCLE_RELEASE + 4'd1;
+                    cycle_next = CYCLE_FRAME;
+                    pending_next = 1'b0;
                 end
             end
 
@@ -169,6 +177,7 @@ module trim_sar (
             half     <= 1'b0;
             cal_done <= 1'b0;
             cal_err  <= 1'b0;
+            read_pending <= 1'b0;
         end else begin
             state    <= state_next;
             cycle    <= cycle_next;
@@ -178,6 +187,7 @@ module trim_sar (
             half     <= half_next;
             cal_done <= done_next;
             cal_err  <= error_next;
+            read_pending <= pending_next;
         end
 
     // Frame phases, registered from the next state so that every control leaves a flip-flop.
@@ -187,8 +197,8 @@ module trim_sar (
     logic [3:0] step_next;
 
     assign active_next      = state_next != IDLE;
-    assign in_frame_next    = (state_next == CALIBRATE || state_next == READ) && cycle_next > CYCLE_RELEASE;
-    assign step_next        = cycle_next - 4'd2;
+    assign in_frame_next    = (state_next == CALIBRATE || state_next == READ) && cycle_next >= CYCLE_FRAME;
+    assign step_next        = cycle_next - CYCLE_FRAME;
     assign integrating_next = in_frame_next && step_next >= 4'd2;
 
     always_ff @(posedge clk or negedge rst_n)
@@ -202,7 +212,7 @@ module trim_sar (
             latch  <= 1'b0;
         end else begin
             sel    <= active_next;
-            prst_n <= active_next && cycle_next != CYCLE_RESET;
+            prst_n <= active_next && cycle_next >= CYCLE_RELEASE;
             pre    <= !in_frame_next || step_next == 4'd0;
             rst    <= !integrating_next;
             flip   <= integrating_next;

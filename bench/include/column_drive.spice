@@ -1,8 +1,9 @@
 * clock, reset and CAL of the column benches, the column with its loads and the settings
-* that they all need; tcal comes from the deck and the weights on S1 to S4 from its own lines
+* that they all need; tcal comes from the deck, tclock from the frame timing and the weights
+* on S1 to S4 from the deck's own lines
 
 * clock and controls with real edges
-vclk clk_src 0 pulse(0 {vddd} 50n 1n 1n 49n 100n)
+vclk clk_src 0 pulse(0 {vddd} {tclock/2} 1n 1n {tclock/2 - 1n} {tclock})
 rclk clk_src clk 50
 vrstn rstn_src 0 pwl(0 0 0.3u 0 0.302u {vddd})
 rrstn rstn_src rst_n 1k
