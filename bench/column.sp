@@ -2,22 +2,30 @@ cedmaccolumn: power-up calibration and read of the four test patterns
 .include $ROOT/ip/column.spice
 .include $ROOT/ip/trim_sar_io.spice
 .include $ROOT/bench/models/photodiode.spice
+.include $ROOT/bench/include/frame_timing.spice
+.include $ROOT/bench/include/exposure_timing.spice
 
-* timing: calibration from 0.5 us, exposure and read after it, then a dark read
-.param tcal=0.5u texp=15u tphoto=0.3u tint=1u tread=16.8u tdark=18.6u tstop=21u
-* PD capacitance used to set the photocurrents; the achieved drops are measured
-.param cpd=21f
+* calibration from 0.5 us, then an exposure, its read and a dark read, each after the last
+.param tcal=0.5u
+.param texp={tcal + tcalibration + 1u}
+.param tread_at={texp + tread}
+.param tdark={tread_at + tsync + tframe}
+.param tstop={tdark + tsync + tframe + 200n}
+.csparam tstop={tstop}
 
-* pattern under test, weights in S and drops in V for pixels 1 to 4
-.param pattern=1
-.param g1={pattern == 1 ? 4.40u : pattern == 2 ? 2.00u : pattern == 3 ? 2.90u : 2.48u}
-.param g2={pattern == 1 ? 1.05u : pattern == 2 ? 6.00u : pattern == 3 ? 5.28u : 5.50u}
-.param g3={pattern == 1 ? 3.88u : pattern == 2 ? 3.80u : pattern == 3 ? 3.00u : 1.12u}
-.param g4={pattern == 1 ? 5.52u : pattern == 2 ? 4.40u : pattern == 3 ? 3.80u : 5.20u}
-.param drop1={pattern == 1 ? 0.100 : pattern == 2 ? 0.200 : pattern == 3 ? 0.100 : 0.250}
-.param drop2={pattern == 1 ? 0.200 : pattern == 2 ? 0.105 : pattern == 3 ? 0.250 : 0.080}
-.param drop3={pattern == 1 ? 0.250 : pattern == 2 ? 0.050 : pattern == 3 ? 0.200 : 0.250}
-.param drop4={pattern == 1 ? 0.125 : pattern == 2 ? 0.200 : pattern == 3 ? 0.250 : 0.025}
+* Pattern under test, and the PD capacitance of each pixel that sets its photocurrent. The
+* column bench measures each capacitance at the corner with bench/pd_charge.sp first and
+* replaces this line, so that every achieved drop meets its pattern's.
+.param pattern=1 cpd1=21f cpd2=21f cpd3=21f cpd4=21f
+.include $ROOT/bench/include/patterns.spice
+.csparam charge1={cpd1*drop1}
+.csparam charge2={cpd2*drop2}
+.csparam charge3={cpd3*drop3}
+.csparam charge4={cpd4*drop4}
+.csparam pattern_drop1={drop1}
+.csparam pattern_drop2={drop2}
+.csparam pattern_drop3={drop3}
+.csparam pattern_drop4={drop4}
 
 .include $ROOT/bench/models/references.spice
 
@@ -27,15 +35,15 @@ cedmaccolumn: power-up calibration and read of the four test patterns
 * exposure, then a read and a dark read
 vexp exp_src 0 pwl(0 0 {texp} 0 {texp+2n} {vddd} {texp+1.5u} {vddd} {texp+1.502u} 0)
 rexp exp_src exp 1k
-vrd rd_src 0 pwl(0 0 {tread} 0 {tread+2n} {vddd} {tread+0.2u} {vddd} {tread+0.202u} 0
+vrd rd_src 0 pwl(0 0 {tread_at} 0 {tread_at+2n} {vddd} {tread_at+0.2u} {vddd} {tread_at+0.202u} 0
 + {tdark} 0 {tdark+2n} {vddd} {tdark+0.2u} {vddd} {tdark+0.202u} 0)
 rrd rd_src rd 1k
 
 * photodiodes
-xpd1 pd1 0 photodiode iph={cpd*drop1/tint} ton={texp+tphoto} toff={texp+tphoto+tint}
-xpd2 pd2 0 photodiode iph={cpd*drop2/tint} ton={texp+tphoto} toff={texp+tphoto+tint}
-xpd3 pd3 0 photodiode iph={cpd*drop3/tint} ton={texp+tphoto} toff={texp+tphoto+tint}
-xpd4 pd4 0 photodiode iph={cpd*drop4/tint} ton={texp+tphoto} toff={texp+tphoto+tint}
+xpd1 pd1 0 photodiode iph={cpd1*drop1/tlight} ton={texp+tphoto} toff={texp+tphoto+tlight}
+xpd2 pd2 0 photodiode iph={cpd2*drop2/tlight} ton={texp+tphoto} toff={texp+tphoto+tlight}
+xpd3 pd3 0 photodiode iph={cpd3*drop3/tlight} ton={texp+tphoto} toff={texp+tphoto+tlight}
+xpd4 pd4 0 photodiode iph={cpd4*drop4/tlight} ton={texp+tphoto} toff={texp+tphoto+tlight}
 
 * Tolerance of these long transients: 1e-3 instead of the configuration's 1e-4 runs them
 * about 1.6 times faster, and moved no row's figure by a tenth of its margin (see the note
@@ -50,7 +58,7 @@ optran 1 1 1 1n 2u 0
 save v(vhold) v(vref) v(pd1) v(pd2) v(pd3) v(pd4) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
 + v(vddd) v(cal_done) v(cal_err) v(cal) v(exp) v(rd) v(xcol.track) v(xcol.flip) v(xcol.prst_n) v(xcol.vint)
 + i(vdd) i(vddd) i(vvcol) i(vvcolp) i(vvtop) i(vvrst) i(vbias_meter)
-tran 1n 21u 0 5n
+tran 1n $&tstop 0 5n
 .include $ROOT/bench/include/calibration_measures.spice
 .include $ROOT/bench/include/weight_measures.spice
 
@@ -69,16 +77,17 @@ meas tran out_read find vout at=$&t_at
 let t_at = t_dark + 200n
 meas tran out_dark find vout at=$&t_at
 
-* drops: PD after the release of PRST and when integration starts
-let t_at = t_release + 20n
-meas tran pd1_release find v(pd1) at=$&t_at
-meas tran pd2_release find v(pd2) at=$&t_at
-meas tran pd3_release find v(pd3) at=$&t_at
-meas tran pd4_release find v(pd4) at=$&t_at
-meas tran pd1_read find v(pd1) at=$&t_integrate
-meas tran pd2_read find v(pd2) at=$&t_integrate
-meas tran pd3_read find v(pd3) at=$&t_integrate
-meas tran pd4_read find v(pd4) at=$&t_integrate
+.include $ROOT/bench/include/drop_measures.spice
+
+* the pattern's drops and the photocurrents' charge
+echo pattern_drop1 = $&pattern_drop1
+echo pattern_drop2 = $&pattern_drop2
+echo pattern_drop3 = $&pattern_drop3
+echo pattern_drop4 = $&pattern_drop4
+echo charge1 = $&charge1
+echo charge2 = $&charge2
+echo charge3 = $&charge3
+echo charge4 = $&charge4
 
 * supply and reference current over the read frame and the reset after it
 let t_begin = t_integrate - 200n

@@ -2,15 +2,22 @@ cedmaccolumn model reference: one calibration, then the four test patterns read 
 .include $ROOT/ip/column.spice
 .include $ROOT/ip/trim_sar_io.spice
 .include $ROOT/bench/models/photodiode.spice
+.include $ROOT/bench/include/frame_timing.spice
 
 * timing: calibration from 0.5 us with pattern 1's weights, then an exposure every 2.5 us
-.param tcal=0.5u tfirst=14.4u tperiod=2.5u tstop=24.4u
-* Within each read the weights step 100 ns ahead of EXP, while PRST holds every photodiode,
-* the photocurrent flows from 0.4 to 1.1 us after EXP, and RD comes 0.8 us after EXP, so
-* that integration starts 150 ns after the photocurrent ends.
-.param tweight=-0.1u tphoto=0.4u tint=0.7u trd=0.8u
+.param tcal=0.5u tperiod=2.5u
+.param tfirst={tcal + tcalibration + 0.4u}
 .param texp1={tfirst} texp2={tfirst+tperiod} texp3={tfirst+2*tperiod} texp4={tfirst+3*tperiod}
-* PD capacitance used to set the photocurrents; the achieved drops are measured
+.param tstop={texp4 + tperiod}
+.csparam tstop={tstop}
+
+* Within each read the weights step 100 ns ahead of EXP, while PRST holds every photodiode,
+* and the photocurrent flows for 0.5 us from a cycle after the release. RD comes while it
+* still flows, because integration starts 150 ns after it ends.
+.param tweight=-0.1u tphoto={trelease + tclock} tlight=0.5u trd=0.8u
+
+* The photocurrents come from a 21 fF photodiode. The node holds more than that, so the drops
+* fall short of the patterns', but the model is given the drops that the pixels achieved.
 .param cpd=21f
 
 * weights in uS (control volts) and drops in V, pattern p, pixel k as wp_k and dp_k
@@ -60,22 +67,22 @@ xpd2 pd2 0 photodiode
 xpd3 pd3 0 photodiode
 xpd4 pd4 0 photodiode
 .param t1={texp1+tphoto} t2={texp2+tphoto} t3={texp3+tphoto} t4={texp4+tphoto}
-iphoto1 pd1 0 pwl(0 0 {t1} 0 {t1+2n} {cpd*d1_1/tint} {t1+tint} {cpd*d1_1/tint} {t1+tint+2n} 0
-+ {t2} 0 {t2+2n} {cpd*d2_1/tint} {t2+tint} {cpd*d2_1/tint} {t2+tint+2n} 0
-+ {t3} 0 {t3+2n} {cpd*d3_1/tint} {t3+tint} {cpd*d3_1/tint} {t3+tint+2n} 0
-+ {t4} 0 {t4+2n} {cpd*d4_1/tint} {t4+tint} {cpd*d4_1/tint} {t4+tint+2n} 0)
-iphoto2 pd2 0 pwl(0 0 {t1} 0 {t1+2n} {cpd*d1_2/tint} {t1+tint} {cpd*d1_2/tint} {t1+tint+2n} 0
-+ {t2} 0 {t2+2n} {cpd*d2_2/tint} {t2+tint} {cpd*d2_2/tint} {t2+tint+2n} 0
-+ {t3} 0 {t3+2n} {cpd*d3_2/tint} {t3+tint} {cpd*d3_2/tint} {t3+tint+2n} 0
-+ {t4} 0 {t4+2n} {cpd*d4_2/tint} {t4+tint} {cpd*d4_2/tint} {t4+tint+2n} 0)
-iphoto3 pd3 0 pwl(0 0 {t1} 0 {t1+2n} {cpd*d1_3/tint} {t1+tint} {cpd*d1_3/tint} {t1+tint+2n} 0
-+ {t2} 0 {t2+2n} {cpd*d2_3/tint} {t2+tint} {cpd*d2_3/tint} {t2+tint+2n} 0
-+ {t3} 0 {t3+2n} {cpd*d3_3/tint} {t3+tint} {cpd*d3_3/tint} {t3+tint+2n} 0
-+ {t4} 0 {t4+2n} {cpd*d4_3/tint} {t4+tint} {cpd*d4_3/tint} {t4+tint+2n} 0)
-iphoto4 pd4 0 pwl(0 0 {t1} 0 {t1+2n} {cpd*d1_4/tint} {t1+tint} {cpd*d1_4/tint} {t1+tint+2n} 0
-+ {t2} 0 {t2+2n} {cpd*d2_4/tint} {t2+tint} {cpd*d2_4/tint} {t2+tint+2n} 0
-+ {t3} 0 {t3+2n} {cpd*d3_4/tint} {t3+tint} {cpd*d3_4/tint} {t3+tint+2n} 0
-+ {t4} 0 {t4+2n} {cpd*d4_4/tint} {t4+tint} {cpd*d4_4/tint} {t4+tint+2n} 0)
+iphoto1 pd1 0 pwl(0 0 {t1} 0 {t1+2n} {cpd*d1_1/tlight} {t1+tlight} {cpd*d1_1/tlight} {t1+tlight+2n} 0
++ {t2} 0 {t2+2n} {cpd*d2_1/tlight} {t2+tlight} {cpd*d2_1/tlight} {t2+tlight+2n} 0
++ {t3} 0 {t3+2n} {cpd*d3_1/tlight} {t3+tlight} {cpd*d3_1/tlight} {t3+tlight+2n} 0
++ {t4} 0 {t4+2n} {cpd*d4_1/tlight} {t4+tlight} {cpd*d4_1/tlight} {t4+tlight+2n} 0)
+iphoto2 pd2 0 pwl(0 0 {t1} 0 {t1+2n} {cpd*d1_2/tlight} {t1+tlight} {cpd*d1_2/tlight} {t1+tlight+2n} 0
++ {t2} 0 {t2+2n} {cpd*d2_2/tlight} {t2+tlight} {cpd*d2_2/tlight} {t2+tlight+2n} 0
++ {t3} 0 {t3+2n} {cpd*d3_2/tlight} {t3+tlight} {cpd*d3_2/tlight} {t3+tlight+2n} 0
++ {t4} 0 {t4+2n} {cpd*d4_2/tlight} {t4+tlight} {cpd*d4_2/tlight} {t4+tlight+2n} 0)
+iphoto3 pd3 0 pwl(0 0 {t1} 0 {t1+2n} {cpd*d1_3/tlight} {t1+tlight} {cpd*d1_3/tlight} {t1+tlight+2n} 0
++ {t2} 0 {t2+2n} {cpd*d2_3/tlight} {t2+tlight} {cpd*d2_3/tlight} {t2+tlight+2n} 0
++ {t3} 0 {t3+2n} {cpd*d3_3/tlight} {t3+tlight} {cpd*d3_3/tlight} {t3+tlight+2n} 0
++ {t4} 0 {t4+2n} {cpd*d4_3/tlight} {t4+tlight} {cpd*d4_3/tlight} {t4+tlight+2n} 0)
+iphoto4 pd4 0 pwl(0 0 {t1} 0 {t1+2n} {cpd*d1_4/tlight} {t1+tlight} {cpd*d1_4/tlight} {t1+tlight+2n} 0
++ {t2} 0 {t2+2n} {cpd*d2_4/tlight} {t2+tlight} {cpd*d2_4/tlight} {t2+tlight+2n} 0
++ {t3} 0 {t3+2n} {cpd*d3_4/tlight} {t3+tlight} {cpd*d3_4/tlight} {t3+tlight+2n} 0
++ {t4} 0 {t4+2n} {cpd*d4_4/tlight} {t4+tlight} {cpd*d4_4/tlight} {t4+tlight+2n} 0)
 
 * Tolerance of this long transient: 1e-3, as in the column bench (see the note on
 * simulator settings).
@@ -88,7 +95,7 @@ optran 1 1 1 1n 2u 0
 save v(vdd) v(vhold) v(vref) v(pd1) v(pd2) v(pd3) v(pd4) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5)
 + v(vddd) v(cal_done) v(cal_err) v(cal) v(exp) v(rd) v(xcol.track) v(xcol.flip) v(xcol.prst_n)
 + v(xcol.vint) v(control1) v(control2) v(control3) v(control4)
-tran 1n 24.4u 0 5n
+tran 1n $&tstop 0 5n
 .include $ROOT/bench/include/calibration_measures.spice
 let vdd_now = v(vdd)[0]
 echo vdd = $&vdd_now
@@ -114,27 +121,13 @@ while p <= 4
   meas tran t_integrate when v(xcol.flip)=$&mid rise=1 td=$&t_rd
   echo t_exp_p$&p = $&t_exp
   echo t_rd_p$&p = $&t_rd
-  echo t_read_p$&p = $&t_read
-  echo t_release_p$&p = $&t_release
-  echo t_integrate_p$&p = $&t_integrate
 
   let out_read = -1
   let t_at = t_read + 200n
   meas tran out_read find vout at=$&t_at
   echo out_read_p$&p = $&out_read
 
-  * Drops run from the release of PRST to the integration window, over which PD is averaged.
-  * The FLIP edge kicks COL down by about 0.17 V for some 20 ns and PD with it through the
-  * multiplier's gate-drain capacitance, so PD at the edge itself reads 2.5 mV low at tt.
-  let t_at = t_release + 20n
-  meas tran pd1_release find v(pd1) at=$&t_at
-  meas tran pd2_release find v(pd2) at=$&t_at
-  meas tran pd3_release find v(pd3) at=$&t_at
-  meas tran pd4_release find v(pd4) at=$&t_at
-  meas tran pd1_read avg v(pd1) from=$&t_integrate to=$&t_read
-  meas tran pd2_read avg v(pd2) from=$&t_integrate to=$&t_read
-  meas tran pd3_read avg v(pd3) from=$&t_integrate to=$&t_read
-  meas tran pd4_read avg v(pd4) from=$&t_integrate to=$&t_read
+.include $ROOT/bench/include/drop_measures.spice
   let drop = pd1_release - pd1_read
   echo drop1_p$&p = $&drop
   let drop = pd2_release - pd2_read

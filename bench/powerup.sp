@@ -1,46 +1,47 @@
-cedmaccolumn: calibration straight after power-up, or on a settled column (late=1)
+cedmaccolumn: calibration straight after power-up, then a second one on the settled column
 .include $ROOT/ip/column.spice
 .include $ROOT/ip/trim_sar_io.spice
 .include $ROOT/bench/models/photodiode.spice
+.include $ROOT/bench/include/frame_timing.spice
 
-* ramps and CAL times; cal_delay counts from the supplies reaching their level
-* late=0: every supply, reference and the bias ramp up from zero, and CAL comes cal_delay
-* after the supplies. late=1: the same run with every source at its level from the
-* operating point on, so the CAL at the same time finds a settled column, as a CAL that
-* comes late does. tools/powerup_bench.py runs both side by side.
-.param late=0
+* Every supply, reference and the bias ramp up from zero, and the first CAL comes cal_delay
+* after the supplies. The second CAL comes half a microsecond after the first calibration
+* ends, 16 us after the supplies, and stands for a CAL that comes late.
 .param tsupply=2u tref=1u cal_delay=2u
-.param tup={tsupply} tcal={cal_delay + tup} tstop={tcal + 14.5u}
+.param tup={tsupply} tcal={cal_delay + tup}
+.param tlate={tcal + tsync + tcalibration + 0.5u}
+.param tstop={tlate + tsync + tcalibration + 150n}
 .csparam tstop={tstop}
 
 * pattern 2 weights, nominal
 .param g1=2.00u g2=6.00u g3=3.80u g4=4.40u
 
 * supplies
-vdd vdd 0 pwl(0 {late*vdd} {tsupply} {vdd})
-vddd vddd 0 pwl(0 {late*vddd} {tsupply} {vddd})
+vdd vdd 0 pwl(0 0 {tsupply} {vdd})
+vddd vddd 0 pwl(0 0 {tsupply} {vddd})
 
 * references through their source resistance
-vvcol vcol_src 0 pwl(0 {late*0.35} {tup} {late*0.35} {tup + tref} 0.35)
+vvcol vcol_src 0 pwl(0 0 {tup} 0 {tup + tref} 0.35)
 rvcol vcol_src vcol 1k
-vvcolp vcolp_src 0 pwl(0 {late*0.35} {tup} {late*0.35} {tup + tref} 0.35)
+vvcolp vcolp_src 0 pwl(0 0 {tup} 0 {tup + tref} 0.35)
 rvcolp vcolp_src vcolp 1k
-vvtop vtop_src 0 pwl(0 {late*0.8} {tup} {late*0.8} {tup + tref} 0.8)
+vvtop vtop_src 0 pwl(0 0 {tup} 0 {tup + tref} 0.8)
 rvtop vtop_src vtop 1k
-vvrst vrst_src 0 pwl(0 {late*(vdd - 0.50)} {tup} {late*(vdd - 0.50)} {tup + tref} {vdd - 0.50})
+vvrst vrst_src 0 pwl(0 0 {tup} 0 {tup + tref} {vdd - 0.50})
 rvrst vrst_src vrst 1k
 
 * bias current from a PMOS mirror
-ibias_ref bias_gate 0 pwl(0 {late*1u} {tup} {late*1u} {tup + tref} 1u)
+ibias_ref bias_gate 0 pwl(0 0 {tup} 0 {tup + tref} 1u)
 xbias_diode bias_gate bias_gate vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbias_out ibias bias_gate vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * clock, reset and the CAL pulse with real edges
-vclk clk_src 0 pulse(0 {vddd} {tup + 50n} 1n 1n 49n 100n)
+vclk clk_src 0 pulse(0 {vddd} {tup + tclock/2} 1n 1n {tclock/2 - 1n} {tclock})
 rclk clk_src clk 50
 vrstn rstn_src 0 pwl(0 0 {tup + 0.3u} 0 {tup + 0.302u} {vddd})
 rrstn rstn_src rst_n 1k
-vcal cal_src 0 pwl(0 0 {tcal} 0 {tcal + 2n} {vddd} {tcal + 0.3u} {vddd} {tcal + 0.302u} 0)
+vcal cal_src 0 pwl(0 0 {tcal} 0 {tcal + 2n} {vddd} {tcal + 0.3u} {vddd} {tcal + 0.302u} 0
++ {tlate} 0 {tlate + 2n} {vddd} {tlate + 0.3u} {vddd} {tlate + 0.302u} 0)
 rcal cal_src cal 1k
 
 * no exposure or read
@@ -90,24 +91,38 @@ set num_threads=1
 save v(vddd) v(cal) v(cal_done) v(cal_err) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(xcol.xtrim.nref)
 tran 1n $&tstop 0 5n
 
-* the logic supply's level, the CAL and the end of the calibration
+* the logic supply's level
 let high = v(vddd)[length(v(vddd)) - 1]
 let mid = high/2
 echo vddd = $&high
-meas tran t_cal when v(cal)=$&mid rise=1
-meas tran t_done when v(cal_done)=$&mid rise=1
 
-* trim DAC reference at the CAL
-meas tran nref_cal find v(xcol.xtrim.nref) at=$&t_cal
+* The trim DAC's reference at each CAL, and the code and flags 100 ns after each calibration.
+* first calibration, straight after power-up
+meas tran t_cal_early when v(cal)=$&mid rise=1
+meas tran t_done_early when v(cal_done)=$&mid rise=1 td=$&t_cal_early
+meas tran nref_cal_early find v(xcol.xtrim.nref) at=$&t_cal_early
+let t_at = t_done_early + 100n
+meas tran trim0_early find v(t0) at=$&t_at
+meas tran trim1_early find v(t1) at=$&t_at
+meas tran trim2_early find v(t2) at=$&t_at
+meas tran trim3_early find v(t3) at=$&t_at
+meas tran trim4_early find v(t4) at=$&t_at
+meas tran trim5_early find v(t5) at=$&t_at
+meas tran cal_done_early find v(cal_done) at=$&t_at
+meas tran cal_err_early find v(cal_err) at=$&t_at
 
-* code and flags 100 ns after the calibration ends
-let t_at = t_done + 100n
-meas tran trim0 find v(t0) at=$&t_at
-meas tran trim1 find v(t1) at=$&t_at
-meas tran trim2 find v(t2) at=$&t_at
-meas tran trim3 find v(t3) at=$&t_at
-meas tran trim4 find v(t4) at=$&t_at
-meas tran trim5 find v(t5) at=$&t_at
-meas tran cal_err find v(cal_err) at=$&t_at
+* second calibration, on the settled column
+meas tran t_cal_late when v(cal)=$&mid rise=2
+meas tran t_done_late when v(cal_done)=$&mid rise=1 td=$&t_cal_late
+meas tran nref_cal_late find v(xcol.xtrim.nref) at=$&t_cal_late
+let t_at = t_done_late + 100n
+meas tran trim0_late find v(t0) at=$&t_at
+meas tran trim1_late find v(t1) at=$&t_at
+meas tran trim2_late find v(t2) at=$&t_at
+meas tran trim3_late find v(t3) at=$&t_at
+meas tran trim4_late find v(t4) at=$&t_at
+meas tran trim5_late find v(t5) at=$&t_at
+meas tran cal_done_late find v(cal_done) at=$&t_at
+meas tran cal_err_late find v(cal_err) at=$&t_at
 .endc
 .end

@@ -30,8 +30,8 @@ which the chip brings them up:
    * - RST_N
      - released 0.3 us after the supplies are up
    * - CAL
-     - cal_delay after the supplies are up (2 us); in the bench's first form also 15 us
-       later, after the first calibration had ended (see the bench as two runs, below)
+     - cal_delay after the supplies are up (2 us), and again half a microsecond after the
+       first calibration ends (see the bench as one run, below)
 
 The bench prints the codes of both calibrations, their CAL_ERR flags, NREF at the first CAL
 less NREF at the second (nref_above_mv), and code_diff, the difference of the two codes.
@@ -96,23 +96,25 @@ its final value at that CAL (`signoff sim signoff/cedmaccolumn.toml powerup --co
 fast,slow`, integrator and sampler extracted). At slow the same run gave 34 and 34 with
 NREF 14 mV high. Only the 2 us delay was run at fast.
 
-The bench as two runs
----------------------
+The bench as one run
+--------------------
 
-The runs above were made with the bench as one run: CAL 2 us after the supplies, and a
-second CAL 15 us later, after the first calibration had ended, 33.5 us of transient that
-took 5.6 to 6.3 minutes and, started last of the models configuration's runs, set the end
-of CI. The bench now runs bench/powerup.sp twice side by side (``tools/powerup_bench.py``,
-a command bench): with ``late=0`` every source ramps up from zero as in the table at the
-top and CAL comes 2 us after the supplies; with ``late=1`` every source is at its level from
-the operating point on, so the CAL at the same time finds a settled column, as a CAL that
-comes late does. Each run is 18.5 us. The row holds the difference of the two codes, and
-nref_above_mv is NREF at the early CAL less NREF at the late one.
+For a while the bench ran bench/powerup.sp twice side by side, once ramped up from zero and
+once from the settled operating point, to shorten CI's wall time. signoff counts a command
+bench as one run, though, so those two runs went over the cores that it hands out. The
+bench is a plain deck again: CAL comes 2 us after the supplies, and a second CAL comes
+half a microsecond after the first calibration ends, 16 us after the supplies, on the
+settled column. That is 32.3 us of transient against the two runs' 37 us. The post script
+(``tools/measure.py powerup``) takes the code of each calibration 100 ns after its
+CAL_DONE, and counts the difference only when both calibrations ended with CAL_DONE high
+and CAL_ERR low. Anything else fails the row. nref_above_mv is NREF at the first CAL less
+NREF at the second, and NREF at the second CAL equals its operating-point value to within
+0.1 mV, so the second calibration does see a settled reference.
 
-``signoff sim signoff/cedmaccolumn.toml powerup --corner slow,fast`` (integrator and sampler
-extracted) took 3.0 minutes of wall time for the four runs and gave codes 34 and 34 at slow
-(NREF 14.3 mV high at the early CAL) and 29 and 29 at fast (11.1 mV), the codes and NREF of
-the one-run form above. Other delays are run by editing ``cal_delay`` in the deck.
+``signoff sim signoff/cedmaccolumn.toml powerup --corner slow`` on the working tree after
+commit 044fead (PRST released in cycle 2; integrator and sampler extracted) gave codes 33
+and 33 at slow with NREF 14.3 mV high at the first CAL. Other delays are run by editing
+``cal_delay`` in the deck.
 
 What was not run
 ----------------

@@ -21,23 +21,25 @@ def load_patterns():
     return patterns
 
 
-def synthetic_logs(patterns, gain, extra_a, vddd=1.2):
-    """Column logs as the bench prints them, one for each pattern, with a known gain and extra current."""
+def synthetic_logs(patterns, gain, extra_a, vddd=1.2, short=1.0, dark=(0.002,) * 4):
+    """Column logs as the bench prints them, one for each pattern, with a known gain and extra current,
+    every achieved drop short by the factor short and each dark read as given."""
     logs = []
     for number, pixels in patterns.items():
         lines = []
-        ideal = sum(g * d for g, d in pixels)
+        ideal = sum(g * d * short for g, d in pixels)
         out_v = gain * (ideal + extra_a[number - 1]) * 1e-6 / 10.56e-12
         for k, (weight, drop) in enumerate(pixels, 1):
             lines.append(f"weight{k} = {weight:.6e}")
             lines.append(f"pd{k}_release = 0.75")
-            lines.append(f"pd{k}_read = {0.75 - drop:.6f}")
+            lines.append(f"pd{k}_read = {0.75 - drop * short:.6f}")
+            lines.append(f"pattern_drop{k} = {drop}")
         code = 21
         for bit in range(6):
             lines.append(f"trim{bit} = {vddd if code >> bit & 1 else 0.0}")
         lines += [f"vddd = {vddd}", f"cal_done = {vddd}", f"cal_err = 0",
                   f"out_offset = 0.12", f"out_residual = 0.001",
-                  f"out_read = {out_v:.9f}", f"out_dark = 0.002",
+                  f"out_read = {out_v:.9f}", f"out_dark = {dark[number - 1]}",
                   f"i_vdd              =  -4.000000e-05 from=  1.7e-05 to=  1.85e-05",
                   f"i_vddd = -2e-6", f"i_vcol = 0",
                   f"i_vcolp = 1e-6", f"i_vtop = -3e-6", f"i_vrst = 0",
@@ -167,7 +169,47 @@ class Column(unittest.TestCase):
         self.assertAlmostEqual(result["err_pct_p3"], 0.539769, places=4)
         self.assertAlmostEqual(result["idd_ua"], 47.0, places=6)
         self.assertAlmostEqual(result["ideal_ua_p1"], 2.31, places=9)
+        self.assertAlmostEqual(result["pattern_sum_ua_p1"], 2.31, places=9)
+        self.assertAlmostEqual(result["product3_ua_p1"], 0.97, places=9)
         self.assertEqual(result["code_p2"], 21)
+        self.assertLess(result["drop_err_max_pct"], 1e-3)
+        # dark read 1 mV over the residual frame's 1 mV
+        self.assertAlmostEqual(result["read_shift_max_pct"], 0.2, places=9)
+
+    def test_short_drops(self):
+        # every drop 10% short: the ideal sums follow the achieved drops, the products the patterns'
+        result = measure.column([measure.parse_figures(log) for log in
+                                 synthetic_logs(load_patterns(), 0.75, [0] * 4, short=0.9)])
+        self.assertAlmostEqual(result["drop_err_max_pct"], 10.0, delta=0.01)
+        self.assertAlmostEqual(result["drop1_err_pct_p4"], -10.0, delta=0.01)
+        self.assertAlmostEqual(result["ideal_ua_p1"], 2.079, places=6)
+        self.assertAlmostEqual(result["pattern_product3_ua_p1"], 0.97, places=9)
+        self.assertLess(result["err_max_pct"], 1e-3)
+
+    def test_worst_read_shift_in_both_orders(self):
+        # shifts of -0.3 and +0.1 %FS against a 1 mV residual, in both orders
+        for dark in ((-0.0005, 0.0015, 0.001, 0.001), (0.0015, 0.001, 0.001, -0.0005)):
+            result = measure.column([measure.parse_figures(log) for log in
+                                     synthetic_logs(load_patterns(), 0.75, [0] * 4, dark=dark)])
+            self.assertAlmostEqual(result["read_shift_max_pct"], 0.3, places=9)
+
+    def test_drop_that_rose_fails_capacitance(self):
+        text = "\n".join([f"pd{k}_release = 0.70" for k in range(1, 5)] +
+                         [f"pd{k}_read = 0.60" for k in range(1, 4)] + ["pd4_read = 0.71"] +
+                         [f"charge{k} = 2.1e-15" for k in range(1, 5)])
+        with self.assertRaises(measure.MeasureError):
+            measure.pd_capacitances(measure.parse_figures(text))
+
+    def test_known_capacitances(self):
+        # 2.1 fC over 0.1 V is 21 fF, 4.2 fC over 0.1 V is 42 fF, and a missing charge fails
+        text = "\n".join([f"pd{k}_release = 0.70" for k in range(1, 5)] +
+                         [f"pd{k}_read = 0.60" for k in range(1, 5)] +
+                         ["charge1 = 2.1e-15", "charge2 = 4.2e-15", "charge3 = 2.1e-15", "charge4 = 4.2e-15"])
+        found = measure.pd_capacitances(measure.parse_figures(text))
+        for got, want in zip(found, (21e-15, 42e-15, 21e-15, 42e-15)):
+            self.assertAlmostEqual(got, want, delta=1e-20)
+        with self.assertRaises(measure.MeasureError):
+            measure.pd_capacitances(measure.parse_figures(text.replace("charge4", "charge5")))
 
     def test_command_line(self):
         tool = os.path.join(ROOT, "tools", "measure.py")
@@ -262,62 +304,52 @@ class Pixel(unittest.TestCase):
         self.assertNotEqual(run.returncode, 0)
 
 
-def powerup_log(code, cal_error=0.0, nref=0.4035, vddd=1.08):
-    lines = [f"vddd = {vddd}", f"nref_cal = {nref}", f"cal_err = {cal_error}"]
-    lines += [f"trim{bit} = {vddd if code >> bit & 1 else 0.0}" for bit in range(6)]
+def powerup_log(early, late, early_error=0.0, late_done=1.08, vddd=1.08):
+    """One power-up run: the early and the late calibration's codes, flags and references."""
+    lines = [f"vddd = {vddd}", "nref_cal_early = 0.4035", "nref_cal_late = 0.391"]
+    for run, code, error, done in (("early", early, early_error, vddd), ("late", late, 0.0, late_done)):
+        lines += [f"trim{bit}_{run} = {vddd if code >> bit & 1 else 0.0}" for bit in range(6)]
+        lines += [f"cal_done_{run} = {done}", f"cal_err_{run} = {error}"]
     return "\n".join(lines) + "\n"
-
-
-def powerup_runs(early, late, early_error=0.0):
-    return (measure.parse_figures(powerup_log(early, early_error)),
-            measure.parse_figures(powerup_log(late, nref=0.391)))
 
 
 class Powerup(unittest.TestCase):
     def test_known_codes(self):
-        result = measure.powerup(*powerup_runs(37, 41))
+        result = measure.powerup(measure.parse_figures(powerup_log(37, 41)))
         self.assertEqual((result["code_early"], result["code_late"], result["code_diff"]), (37, 41, 4))
         self.assertAlmostEqual(result["nref_above_mv"], 12.5, places=9)
-        self.assertEqual((result["cal_err_early"], result["cal_err_late"]), (0, 0))
 
     def test_difference_in_both_orders(self):
-        for early, late in ((33, 34), (34, 33)):
-            self.assertEqual(measure.powerup(*powerup_runs(early, late))["code_diff"], 1)
-        for early, late in ((32, 31), (31, 32)):
-            self.assertEqual(measure.powerup(*powerup_runs(early, late))["code_diff"], 1)
-        self.assertEqual(measure.powerup(*powerup_runs(20, 20, 1.08))["cal_err_early"], 1)
+        for early, late in ((33, 34), (34, 33), (32, 31), (31, 32)):
+            self.assertEqual(measure.powerup(measure.parse_figures(powerup_log(early, late)))["code_diff"], 1)
+
+    def test_unfinished_or_failed_calibration_fails(self):
+        # equal codes count for nothing when either calibration raised CAL_ERR or never ended
+        for text in (powerup_log(20, 20, early_error=1.08), powerup_log(20, 20, late_done=0.0)):
+            with self.assertRaises(measure.MeasureError):
+                measure.powerup(measure.parse_figures(text))
 
     def test_missing_and_garbled_fail(self):
-        text = powerup_log(37)
-        late = measure.parse_figures(powerup_log(36))
-        for broken in (text.replace("trim5", "trim6"),
-                       text.replace("trim2 = 1.08", "trim2 = on"),
-                       text.replace("nref_cal = 0.4035", "nref_cal = nan"),
+        text = powerup_log(37, 36)
+        for broken in (text.replace("trim5_early", "trim6_early"),
+                       text.replace("trim2_late = 1.08", "trim2_late = on"),
+                       text.replace("nref_cal_late = 0.391", "nref_cal_late = nan"),
                        text.replace("vddd = 1.08", ""),
-                       text + "trim0 = 0\n"):
+                       text + "trim0_late = 0\n"):
             with self.assertRaises(measure.MeasureError):
-                measure.powerup(measure.parse_figures(broken), late)
-            with self.assertRaises(measure.MeasureError):
-                measure.powerup(late, measure.parse_figures(broken))
+                measure.powerup(measure.parse_figures(broken))
 
-    def test_command_line_needs_two_logs(self):
+    def test_command_line_needs_one_log(self):
         tool = os.path.join(ROOT, "tools", "measure.py")
         with tempfile.TemporaryDirectory() as folder:
-            early = os.path.join(folder, "early.log")
-            late = os.path.join(folder, "late.log")
-            with open(early, "w") as handle:
-                handle.write(powerup_log(33))
-            with open(late, "w") as handle:
-                handle.write(powerup_log(35))
-            run = subprocess.run([sys.executable, tool, "powerup", early, late], capture_output=True, text=True)
+            log = os.path.join(folder, "run.log")
+            with open(log, "w") as handle:
+                handle.write(powerup_log(33, 35))
+            run = subprocess.run([sys.executable, tool, "powerup", log], capture_output=True, text=True)
             self.assertEqual(run.returncode, 0, run.stderr)
             self.assertEqual(measure.need(measure.parse_figures(run.stdout), "code_diff"), 2)
-            run = subprocess.run([sys.executable, tool, "powerup", early], capture_output=True, text=True)
+            run = subprocess.run([sys.executable, tool, "powerup", log, log], capture_output=True, text=True)
             self.assertNotEqual(run.returncode, 0)
-
-
-if __name__ == "__main__":
-    unittest.main()
 
 
 class Flow(unittest.TestCase):

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Arithmetic on bench figures: column-sum gain fit, trim code decoding, residual checks, pixel linearity,
-the code of a calibration straight after power-up against a late one, and the trim logic's flow reports.
+"""Arithmetic on bench figures: column-sum gain fit, trim code decoding, residual checks, photodiode
+capacitance, pixel linearity, the code of a calibration straight after power-up against a late one, and
+the trim logic's flow reports.
 
 The benches print raw .meas results as 'name = number' lines. This module reads them
 from a bench log and prints the derived figures in the same form.
@@ -131,12 +132,27 @@ def calibration(figures):
 SUPPLY_SOURCES = ("i_vdd", "i_vddd", "i_vcol", "i_vcolp", "i_vtop", "i_vrst", "i_bias")
 
 
+def pd_capacitances(figures):
+    """Each photodiode's capacitance as the charge of its photocurrent over its achieved drop."""
+    capacitances = []
+    for k in range(1, PIXELS + 1):
+        drop = need(figures, f"pd{k}_release") - need(figures, f"pd{k}_read")
+        if drop <= 0:
+            raise MeasureError(f"photodiode {k} did not drop ({drop:g} V)")
+        charge = need(figures, f"charge{k}")
+        if charge <= 0:
+            raise MeasureError(f"photodiode {k} got no charge ({charge:g} C)")
+        capacitances.append(charge / drop)
+    return capacitances
+
+
 def column(runs):
-    """Gain fit over the patterns (one figure set each), largest error, supply current and detail."""
+    """Gain fit over the patterns (one figure set each), largest error, supply current, the drops
+    against the patterns', the read against its calibration, and detail."""
     if len(runs) != PATTERNS:
         raise MeasureError(f"expected {PATTERNS} pattern runs, got {len(runs)}")
     result = {}
-    measured, ideal, supply = [], [], []
+    measured, ideal, supply, drop_errors, shifts = [], [], [], [], []
     for pattern, figures in enumerate(runs, 1):
         suffix = f"_p{pattern}"
         for name, value in calibration(figures).items():
@@ -144,13 +160,23 @@ def column(runs):
         weights = [need(figures, f"weight{k}") for k in range(1, PIXELS + 1)]
         release = [need(figures, f"pd{k}_release") for k in range(1, PIXELS + 1)]
         read = [need(figures, f"pd{k}_read") for k in range(1, PIXELS + 1)]
+        wanted = [need(figures, f"pattern_drop{k}") for k in range(1, PIXELS + 1)]
         for k in range(PIXELS):
-            result[f"drop{k + 1}_v{suffix}"] = release[k] - read[k]
+            drop = release[k] - read[k]
+            if wanted[k] <= 0:
+                raise MeasureError(f"pattern drop {k + 1} of pattern {pattern} is not positive")
+            drop_errors.append((drop / wanted[k] - 1) * 100)
+            result[f"drop{k + 1}_v{suffix}"] = drop
+            result[f"drop{k + 1}_err_pct{suffix}"] = drop_errors[-1]
+            result[f"product{k + 1}_ua{suffix}"] = weights[k] * drop * 1e6
+            result[f"pattern_product{k + 1}_ua{suffix}"] = weights[k] * wanted[k] * 1e6
         ideal.append(ideal_sum(weights, release, read))
         measured.append(out_current(need(figures, "out_read")))
         result["ideal_ua" + suffix] = ideal[-1] * 1e6
+        result["pattern_sum_ua" + suffix] = sum(g * d for g, d in zip(weights, wanted)) * 1e6
         result["measured_ua" + suffix] = measured[-1] * 1e6
-        result["dark_after_read_pct" + suffix] = out_pct(need(figures, "out_dark") - need(figures, "out_residual"))
+        shifts.append(out_pct(need(figures, "out_dark") - need(figures, "out_residual")))
+        result["dark_after_read_pct" + suffix] = shifts[-1]
         supply.append(sum(abs(need(figures, name)) for name in SUPPLY_SOURCES))
         result["idd_ua" + suffix] = supply[-1] * 1e6
     gain = fit_gain(measured, ideal)
@@ -159,6 +185,8 @@ def column(runs):
         result[f"err_pct_p{pattern}"] = error
     result["gain_pct"] = gain * 100
     result["err_max_pct"] = abs(worst(errors))
+    result["drop_err_max_pct"] = abs(worst(drop_errors))
+    result["read_shift_max_pct"] = abs(worst(shifts))
     result["idd_ua"] = max(supply) * 1e6
     return result
 
@@ -241,18 +269,22 @@ def pixel(figures):
     return result
 
 
-def powerup(early, late):
-    """Codes and flags of the calibration straight after power-up (early) and of the one on a
-    settled column (late), from their two runs, and the difference of the codes."""
+def powerup(figures):
+    """Codes and flags of the calibration straight after power-up (early) and of the second one on
+    the settled column (late), from one run, and the difference of the codes. A difference counts
+    only when both calibrations ended with CAL_DONE high and CAL_ERR low."""
+    high = need(figures, "vddd")
     result = {}
     codes = []
-    for run, figures in (("early", early), ("late", late)):
-        high = need(figures, "vddd")
-        codes.append(decode_code([need(figures, f"trim{k}") for k in range(TRIM_BITS)], high))
+    for run in ("early", "late"):
+        codes.append(decode_code([need(figures, f"trim{k}_{run}") for k in range(TRIM_BITS)], high))
+        done = int(need(figures, f"cal_done_{run}") > high / 2)
+        error = int(need(figures, f"cal_err_{run}") > high / 2)
+        if not done or error:
+            raise MeasureError(f"the {run} calibration ended with CAL_DONE {done} and CAL_ERR {error}")
         result[f"code_{run}"] = codes[-1]
-        result[f"cal_err_{run}"] = int(need(figures, "cal_err") > high / 2)
     result["code_diff"] = abs(codes[0] - codes[1])
-    result["nref_above_mv"] = (need(early, "nref_cal") - need(late, "nref_cal")) * 1e3
+    result["nref_above_mv"] = (need(figures, "nref_cal_early") - need(figures, "nref_cal_late")) * 1e3
     return result
 
 
@@ -309,7 +341,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("kind", choices=("column", "cal", "pixel", "powerup", "flow"))
     parser.add_argument("logs", nargs="+", help="bench logs with the raw figures (column: one for each pattern; "
-                        "powerup: early, then late; flow: routing DRC report, routing log, antenna report, "
+                        "flow: routing DRC report, routing log, antenna report, "
                         "slow and fast timing logs)")
     args = parser.parse_args(argv)
     try:
@@ -324,14 +356,12 @@ def main(argv=None):
         runs = [read_figures(path) for path in args.logs]
         if args.kind == "column":
             derived = column(runs)
-        elif args.kind == "powerup":
-            if len(runs) != 2:
-                raise MeasureError("a powerup bench is read from two logs, early and late")
-            derived = powerup(*runs)
         elif len(runs) != 1:
             raise MeasureError(f"a {args.kind} bench is read from one log")
         elif args.kind == "pixel":
             derived = pixel(runs[0])
+        elif args.kind == "powerup":
+            derived = powerup(runs[0])
         else:
             derived = calibration(runs[0])
     except (OSError, MeasureError) as failure:

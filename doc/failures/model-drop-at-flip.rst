@@ -22,6 +22,5 @@ Fix
 ---
 The model bench takes PD as its average over the integration window, from the rise of
 FLIP to the fall of TRACK, and the model then gets the drop that the pixels integrate.
-The column bench still reads PD at the FLIP crossing, so its ideal sums carry the same
-2.5 mV on every drop at tt. That is up to 10% of a 25 mV drop, and it is taken up partly
-by the one best-fit gain and partly by the column-sum error.
+The column bench now takes its drops the same way, from one include shared with the model
+bench (doc/failures/column-drops.rst).

@@ -20,6 +20,33 @@ wider multiplier has four times the gate-drain overlap of the first one.
 
 Fix
 ---
-None yet. Releasing PRST one cycle later in calibration frames, or in every frame, lets COL
-settle first. That is a change of the trim logic, and until it is made the shift stays in
-the column-sum error (1.11 %FS at slow, within the 5 % row).
+PRST is now released at the start of cycle 2 of every frame instead of cycle 1
+(rtl/trim_sar.sv). Cycles 0 to 2 hold the same integrator switch states, so COL has one
+more cycle to settle after the Cf short before the photodiodes float, and the frame stays
+15 cycles, so no bench's timeline moves by more than that cycle. An exposure holds PRST for
+the same two cycles. Every column bench takes its times from bench/include/frame_timing.spice,
+and the photocurrent starts a cycle after the release.
+
+The column bench prints the shift as read_shift_max_pct, the largest of the four dark
+reads after each pattern's read against its calibration's residual frame, and the own row
+read_shift holds it to the budget's 0.2 %FS at every corner.
+
+.. list-table:: Dark read after a pattern's read against the residual frame (%FS, four patterns)
+   :header-rows: 1
+
+   * - corner
+     - PRST released in cycle 1 (CI run of 2c4c74f)
+     - PRST released in cycle 2
+   * - tt
+     - -0.13 to -0.15
+     - +0.056 to +0.064
+   * - slow
+     - -0.44 to -0.50
+     - +0.024 to +0.033
+   * - fast
+     - (not recorded)
+     - +0.025 to +0.039
+
+The right column comes from `signoff sim signoff/cedmaccolumn.toml column --corner
+tt,slow,fast` on the working tree after commit 044fead (integrator and sampler extracted,
+the other blocks schematic).
