@@ -1,21 +1,28 @@
 cedmaccolumn fit: photodiode level at the release of PRST and in back-to-back dark frames
 .include $ROOT/bench/models/photodiode.spice
 .include $ROOT/bench/models/references.spice
+.include $ROOT/bench/include/frame_timing.spice
 
-* Three idle cycles, then two frames of 15 cycles at 10 MHz as the trim logic runs them in
-* calibration: reset, release, then the 13 integrator cycles. The first frame releases PRST on
-* a settled column, the second one cycle after the first frame's Cf short.
-.param tcycle=100n tedge=0.1n tidle=300n tframe=1.5u
+* Three idle cycles, then two frames as the trim logic runs them in calibration: PRST holds
+* the photodiodes for release_cycles, and the 13 integrator cycles start at cycle 2. The first
+* frame releases PRST on a settled column, the second release_cycles after the first frame's
+* Cf short.
+.param tedge=0.1n tidle={3*tclock}
+.param trelease1={tidle+release_cycles*tclock} trelease2={tidle+tframe+release_cycles*tclock}
+
+* The run stops 50 ns after the second frame's TRACK falls.
+.param tstop={tidle+tframe+14*tclock+50n}
+.csparam tstop={tstop}
 
 * frame controls with the column's drivers, every edge on a cycle boundary
 vsel sel_src 0 pwl(0 0 {tidle-tedge/2} 0 {tidle+tedge/2} {vddd})
-vprstn prstn_src 0 pwl(0 0 {tidle+tcycle-tedge/2} 0 {tidle+tcycle+tedge/2} {vddd}
+vprstn prstn_src 0 pwl(0 0 {trelease1-tedge/2} 0 {trelease1+tedge/2} {vddd}
 + {tidle+tframe-tedge/2} {vddd} {tidle+tframe+tedge/2} 0
-+ {tidle+tframe+tcycle-tedge/2} 0 {tidle+tframe+tcycle+tedge/2} {vddd})
-vpre pre_src 0 pulse({vddd} 0 {tidle+3*tcycle-tedge/2} {tedge} {tedge} {12*tcycle-tedge} {tframe})
-vrst rst_src 0 pulse({vddd} 0 {tidle+4*tcycle-tedge/2} {tedge} {tedge} {11*tcycle-tedge} {tframe})
-vflip flip_src 0 pulse(0 {vddd} {tidle+4*tcycle-tedge/2} {tedge} {tedge} {11*tcycle-tedge} {tframe})
-vtrack track_src 0 pulse(0 {vddd} {tidle+13*tcycle-tedge/2} {tedge} {tedge} {tcycle-tedge} {tframe})
++ {trelease2-tedge/2} 0 {trelease2+tedge/2} {vddd})
+vpre pre_src 0 pulse({vddd} 0 {tidle+3*tclock-tedge/2} {tedge} {tedge} {12*tclock-tedge} {tframe})
+vrst rst_src 0 pulse({vddd} 0 {tidle+4*tclock-tedge/2} {tedge} {tedge} {11*tclock-tedge} {tframe})
+vflip flip_src 0 pulse(0 {vddd} {tidle+4*tclock-tedge/2} {tedge} {tedge} {11*tclock-tedge} {tframe})
+vtrack track_src 0 pulse(0 {vddd} {tidle+13*tclock-tedge/2} {tedge} {tedge} {tclock-tedge} {tframe})
 vlow low_src 0 0
 xbuf_sel sel sel_src vddd 0 sg13g2_buf_4
 xbuf_prstn prst_n prstn_src vddd 0 sg13g2_buf_4
@@ -58,7 +65,7 @@ cload_vhold vhold 0 20f
 .control
 set num_threads=1
 save v(pd1) v(pd2) v(pd3) v(pd4) v(vrst) v(prst_n) v(flip) v(track) v(vddd)
-tran 1n 3.25u 0 1n
+tran 1n $&tstop 0 1n
 
 * PD 20 ns after the first release, and over the second frame's window, from the rise of
 * FLIP to the fall of TRACK; every measure cleared ahead of it and printed raw

@@ -149,10 +149,12 @@ module column_model #(
     always @(negedge flip)
         integration_end = $realtime;
 
-    // Calibration frames release PRST one cycle after the previous frame's integration ends.
+    // Calibration frames release PRST CYCLE_RELEASE cycles after the previous frame's
+    // integration ends. Any other release comes at least one cycle later than that.
     always @(posedge prst_n)
         release_step = PIXEL_RELEASE
-                     + ($realtime - integration_end < 1.5 * clock_period ? PIXEL_RELEASE_BACK : 0.0);
+                     + ($realtime - integration_end < (logic_core.CYCLE_RELEASE + 0.5) * clock_period
+                        ? PIXEL_RELEASE_BACK : 0.0);
 
     function automatic real photodiode(input real pd);
         return prst_n ? pd + release_step : VRST;

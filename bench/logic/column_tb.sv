@@ -7,6 +7,7 @@ module column_tb;
     localparam real WINDOW = 1e-6;
     localparam real FULL_SCALE_A = 5.28e-6;
     localparam int  FRAME_CYCLES = 15;
+    localparam int  RELEASE_CYCLES = 2;
     localparam int  TIMEOUT_CYCLES = 400;
 
     // The sink instance's DAC draws an extra 110 nA at every code, so that a dark column can
@@ -34,6 +35,28 @@ module column_tb;
     );
 
     defparam dut_sink.DAC_ZERO = SINK_ZERO;
+
+    // A third copy steps its photodiodes at each release (12 mV, and -3 mV more straight after
+    // an integration), so that the bench sees which releases the model counts as back-to-back.
+    localparam real RELEASE_STEP = 12e-3;
+    localparam real RELEASE_BACK = -3e-3;
+
+    real        release_vhold, release_vref;
+    logic [5:0] release_trim;
+    logic       release_done, release_err;
+
+    column_model #(
+`include "column_model_params.svh"
+    ) dut_release (
+        .VDD(vdd), .VSS(vss), .VDDD(vddd), .IBIAS(ibias), .VCOL(vcol), .VCOLP(vcolp),
+        .VTOP(vtop), .VRST(vrst), .CLK(clk), .RST_N(rst_n), .CAL(cal), .EXP(exposure),
+        .RD(rd), .VHOLD(release_vhold), .VREF(release_vref), .TRIM(release_trim),
+        .CAL_DONE(release_done), .CAL_ERR(release_err), .PD1(pd[0]), .PD2(pd[1]), .PD3(pd[2]),
+        .PD4(pd[3]), .G1(weight[0]), .G2(weight[1]), .G3(weight[2]), .G4(weight[3])
+    );
+
+    defparam dut_release.PIXEL_RELEASE = RELEASE_STEP;
+    defparam dut_release.PIXEL_RELEASE_BACK = RELEASE_BACK;
 
     // test patterns, weights in uS and drops in V
     real pattern_weight [4][4] = '{'{4.40, 1.05, 3.88, 5.52}, '{2.00, 6.00, 3.80, 4.40},
@@ -71,6 +94,16 @@ module column_tb;
             failures++;
         $display("check %s: expected %.4f uA (%s) within %.4f uA (%s), got %.4f uA, %s",
                  name, expected * 1e6, basis, tolerance * 1e6, reason, got * 1e6, verdict(ok));
+    endtask
+
+    task automatic check_step(input string name, input real expected, input real got);
+        bit ok;
+        ok = got >= expected - 1e-9 && got <= expected + 1e-9;
+        checks++;
+        if (!ok)
+            failures++;
+        $display("check %s: expected %.3f mV, got %.3f mV, %s", name, expected * 1e3, got * 1e3,
+                 verdict(ok));
     endtask
 
 `include "model_equations.svh"
@@ -111,6 +144,110 @@ module column_tb;
         end
     end
 
+    // frame edges, and the frames and releases seen since a case cleared the counts
+    realtime sel_rise = 0.0, pre_rise = 0.0, flip_fall = 0.0;
+    int      track_pulses = 0, releases = 0;
+
+    always @(posedge dut.sel) sel_rise = $realtime;
+    always @(posedge dut.pre) pre_rise = $realtime;
+    always @(negedge dut.flip) flip_fall = $realtime;
+    always @(posedge dut.track) track_pulses++;
+    always @(posedge dut.prst_n) releases++;
+
+    function automatic int cycles_since(input realtime then);
+        return $rtoi(($realtime - then) / CLOCK_PERIOD + 0.5);
+    endfunction
+
+    // Release of PRST in calibration frame frame_index, or the next release where it is
+    // negative: cycles from the frame's start, the release step of dut_release, and the
+    // cycles on to FLIP. A frame starts where SEL rises from idle, or where PRE rises and
+    // the previous frame's FLIP falls. Each wait ends after TIMEOUT_CYCLES, so that a
+    // frame that never comes is a failed check rather than a hung bench.
+    task automatic release_timing(input string name, input int frame_index, input int flip_cycles,
+                                  input real step);
+        realtime released;
+        int      from_sel, from_pre, from_integration, to_flip;
+        real     seen_step;
+        bit      found_release, found_flip;
+        found_release = 1'b0;
+        found_flip = 1'b0;
+        fork
+            begin
+                forever begin
+                    @(posedge dut.prst_n);
+                    if (frame_index < 0
+                        || (dut.logic_core.state == 2'd2 && dut.logic_core.frame == frame_index))
+                        break;
+                end
+                released = $realtime;
+                from_sel = cycles_since(sel_rise);
+                from_pre = cycles_since(pre_rise);
+                from_integration = cycles_since(flip_fall);
+                found_release = 1'b1;
+                #1;
+                seen_step = dut_release.release_step;
+                @(posedge dut.flip);
+                to_flip = cycles_since(released);
+                found_flip = 1'b1;
+            end
+            clocks(TIMEOUT_CYCLES);
+        join_any
+        disable fork;
+
+        check_bit({name, ".released"}, 1'b1, found_release);
+        if (!found_release)
+            return;
+        if (frame_index > 0) begin
+            check_int({name, ".release_after_frame_start"}, RELEASE_CYCLES, from_pre);
+            check_int({name, ".release_after_integration"}, RELEASE_CYCLES, from_integration);
+        end else begin
+            check_int({name, ".release_after_sel"}, RELEASE_CYCLES, from_sel);
+        end
+        check_step({name, ".release_step"}, step, seen_step);
+        check_int({name, ".flip_after_release"}, flip_cycles, found_flip ? to_flip : -1);
+    endtask
+
+    // VREF - VHOLD just after the next fall of TRACK; zero when none comes in TIMEOUT_CYCLES
+    task automatic capture_read(output real result);
+        result = 0.0;
+        fork
+            begin
+                @(negedge dut.track);
+                #1;
+                result = vref - vhold;
+            end
+            clocks(TIMEOUT_CYCLES);
+        join_any
+        disable fork;
+    endtask
+
+    // EXP, and RD delay cycles after it, each held for three cycles
+    task automatic expose_and_read(input int delay);
+        fork
+            pulse(EXP_IN);
+            begin
+                @(negedge clk);
+                repeat (delay)
+                    @(negedge clk);
+                drive(RD_IN, 1'b1);
+                clocks(3);
+                @(negedge clk);
+                drive(RD_IN, 1'b0);
+            end
+        join
+    endtask
+
+    // SEL low again, then two frames' time in which nothing may start
+    task automatic wait_idle();
+        int waited;
+        waited = 0;
+        while (dut.sel && waited < TIMEOUT_CYCLES) begin
+            @(posedge clk);
+            waited++;
+        end
+        clocks(2 * FRAME_CYCLES);
+    endtask
+
     int   reference_code;
     real  reference_read;
     logic captured_half;
@@ -138,17 +275,18 @@ module column_tb;
         clocks(3);
         reset_column();
 
-        // test patterns: calibration with the weights, then a read
+        // Test patterns: calibration with the weights, then a read. The search frames see the
+        // photodiodes at VRST plus both release steps and the read after EXP only the first.
         for (int pattern = 0; pattern < 4; pattern++) begin
             dark = 0.0;
             ideal = 0.0;
             products = 0.0;
             for (int k = 0; k < 4; k++) begin
                 weight[k] = pattern_weight[pattern][k] * 1e-6;
-                dark += pixel_current(weight[k], vrst);
-                lit = pixel_current(weight[k], vrst - pattern_drop[pattern][k]);
+                dark += pixel_current(weight[k], vrst + dut.PIXEL_RELEASE + dut.PIXEL_RELEASE_BACK);
+                lit = pixel_current(weight[k], vrst - pattern_drop[pattern][k] + dut.PIXEL_RELEASE);
                 ideal += weight[k] * pattern_drop[pattern][k];
-                products += lit - pixel_current(weight[k], vrst);
+                products += lit - pixel_current(weight[k], vrst + dut.PIXEL_RELEASE + dut.PIXEL_RELEASE_BACK);
             end
             darken();
             expected_code = search_code(dark, dut.DAC_ZERO);
@@ -162,7 +300,7 @@ module column_tb;
             got = read_current(result);
             darken();
             check_current({name, ".read"}, products,
-                          $sformatf("ideal sum %.4f uA less %.4f uA lost to the multiplier's Vsg(I)",
+                          $sformatf("ideal sum %.4f uA less %.4f uA to the multiplier's Vsg(I) and the release steps",
                                     ideal * 1e6, (ideal - products) * 1e6),
                           residual_bound(expected_code), "what a correct trim leaves", got);
             if (pattern == 1) begin
@@ -294,6 +432,52 @@ module column_tb;
         check_bit("inputs_in_read.cal_done", 1'b1, cal_done);
         check_int("inputs_in_read.code", reference_code, trim);
         check_bit("inputs_in_read.idle_after", 1'b0, dut.sel);
+
+        // PRST released at the start of cycle 2, in a calibration frame from idle and in one
+        // straight after another
+        darken();
+        fork
+            calibrate(cycles);
+            release_timing("release_cal_offset", 0, 2, RELEASE_STEP);
+            release_timing("release_cal_search", 3, 2, RELEASE_STEP + RELEASE_BACK);
+        join
+        check_int("release_cal.code", reference_code, trim);
+
+        // a read from idle resets the photodiodes for two cycles of its own
+        light(1);
+        track_pulses = 0;
+        releases = 0;
+        fork
+            pulse(RD_IN);
+            release_timing("read_idle", -1, 2, RELEASE_STEP);
+            capture_read(result);
+        join
+        wait_idle();
+        darken();
+        check_int("read_idle.frames", 1, track_pulses);
+        check_int("read_idle.releases", 1, releases);
+        check_current("read_idle.read", reference_read, "the read of pattern 2 after EXP",
+                      1e-4 * FULL_SCALE_A, "0.01 %FS", read_current(result));
+
+        // RD 0 to 3 cycles after EXP. An RD while PRST still holds the photodiodes waits for
+        // the release, so every case gives one read frame, FLIP three cycles after the release.
+        for (int delay = 0; delay < 4; delay++) begin
+            name = $sformatf("rd_%0d_after_exp", delay);
+            light(1);
+            track_pulses = 0;
+            releases = 0;
+            fork
+                expose_and_read(delay);
+                release_timing(name, -1, 3, RELEASE_STEP);
+                capture_read(result);
+            join
+            wait_idle();
+            darken();
+            check_int({name, ".frames"}, 1, track_pulses);
+            check_int({name, ".releases"}, 1, releases);
+            check_current({name, ".read"}, reference_read, "the read of pattern 2 after EXP",
+                          1e-4 * FULL_SCALE_A, "0.01 %FS", read_current(result));
+        end
 
         // a second CAL recalibrates to the same code
         fork

@@ -20,8 +20,8 @@ function automatic real pixel_current(input real g, input real vpd);
 endfunction
 
 // Equal weights that give a dark current in the search frames, each pixel a quarter of it.
-// Those frames release PRST straight after a frame, so the photodiodes start from VRST
-// plus both release terms.
+// Those frames release PRST two cycles after the previous frame's integration, so the
+// photodiodes start from VRST plus both release terms.
 function automatic real weight_for(input real dark);
     real share;
     if (dark <= 0.0)
