@@ -19,7 +19,16 @@ equal weights, each solved for a quarter of the wanted dark current.
 
 A second instance has its DAC's zero current raised to 110 nA. The pixels can only source
 current, so this is the only way a dark column can sit below code 0, and the cases below
-the range read that instance.
+the range read that instance. A third instance steps its photodiodes by 12 mV at every
+release of PRST and by a further -3 mV when the release follows an integration, so the
+bench can see which releases the model treats as back-to-back.
+
+Every frame holds PRST for cycles 0 and 1 and releases it at the start of cycle 2, which
+is also the first cycle of the integrator's frame. A frame starts where SEL rises from idle,
+or where PRE rises and the previous frame's FLIP falls. A read after EXP skips the reset,
+because the photodiodes hold the exposure. The column waits in the exposure with PRST
+released, and the read frame starts on the clock edge after the release at the earliest,
+so its FLIP comes three cycles after the release instead of two.
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +38,8 @@ the range read that instance.
    * - test patterns 1 to 4
      - calibration with the pattern's weights ends with CAL_DONE high, CAL_ERR low and the
        code that a correct search finds; the read equals the ideal sum less what the
-       multiplier's Vsg(I) takes, within the residual that a correct trim can leave at that
-       code (half an LSB with the design values, 27.5 nA)
+       multiplier's Vsg(I) and the release steps take, within the residual that a correct
+       trim can leave at that code (half an LSB with the design values, 27.5 nA)
    * - every code
      - an offset 0.3 of a step above each code from 0 to 63 ends at that code, CAL_ERR low
    * - 20.99 LSB
@@ -50,16 +59,40 @@ the range read that instance.
    * - requests during a read
      - CAL, EXP and RD during the read frame; the read is within 0.01 %FS of an undisturbed
        one, CAL_DONE stays high and no frame follows
+   * - release in calibration
+     - PRST rises two cycles after SEL in the offset frame, and two cycles after PRE rises
+       and FLIP falls in search frame 3; FLIP follows two cycles after the release; the
+       third instance takes the back-to-back step in frame 3 only
+   * - read from idle
+     - RD alone: PRST rises two cycles after SEL and FLIP two cycles later, one read frame
+       (one TRACK pulse until idle) and one release, and the read within 0.01 %FS of the
+       read of pattern 2 after EXP
+   * - RD 0 to 3 cycles after EXP
+     - RD together with EXP and 1, 2 and 3 clock cycles after it: PRST rises two cycles
+       after SEL, FLIP three cycles after the release, exactly one read frame and one
+       release until idle, the read within 0.01 %FS of the read of pattern 2, and no
+       back-to-back step on the third instance
    * - second CAL
      - CAL_DONE falls during the second calibration, which ends at the same code
    * - RST_N in a calibration
      - asserted off the clock edge in frame 4: TRIM, CAL_DONE, CAL_ERR and every frame phase
        go to their reset values at once, and a later CAL ends at the same code as before
 
-The run of commit 77f4305 (model at its design values) made 189 checks with no failure.
-The pattern codes were 33, 36, 34 and 32, and the reads were 1.9336, 1.7305, 2.6804 and
-1.2207 uA against ideal sums of 2.31, 2.10, 3.16 and 1.47 uA. The model's multiplier
-passes about 84 % of the product with the design values.
+The run of commit 73e89d0 (``python3 tools/logic_bench.py``, model at its design values)
+made 234 checks with no failure. The pattern codes were 33, 36, 34 and 32, and the reads
+were 1.9336, 1.7305, 2.6804 and 1.2207 uA against ideal sums of 2.31, 2.10, 3.16 and
+1.47 uA. The model's multiplier passes about 84 % of the product with the design values.
+With the parameter files that the fit bench wrote at slow and tt on the same commit
+(``--params``), the bench also made 234 checks with no failure.
+
+The release and read cases wait by a count of clock cycles, so a frame that never comes is
+a failed check rather than a hung run. Run against the trim_sar of commit 3b08d3d, which
+released PRST at cycle 1 and took RD only in the release cycle, the bench counted 16
+failures. The RD that came together with EXP was lost there, and the column stayed
+exposed. With the model's old back-to-back window of 1.5 clock periods, search frame 3
+missed its step and the bench counted one failure with the design values. With the fitted
+slow parameters it counted three, because the weights that set an offset (20.99 LSB here)
+assume that step.
 
 The known miss
 --------------
@@ -91,8 +124,8 @@ that had hidden an unreset LATCH in the first version of the test. The state reg
 only be written with its four named values, which are all its encodings, so its unknown
 value comes from the power-up case alone. The seed is fixed (20240).
 
-The run of commit 77f4305 made 801 resets and 18423 checks with no unknown output bit. The
-resets found the sequencer idle 109 times, exposed 124, calibrating 388 and reading 179.
+The run of commit 73e89d0 made 801 resets and 18423 checks with no unknown output bit. The
+resets found the sequencer idle 113 times, exposed 117, calibrating 389 and reading 181.
 With the reset of LATCH left out of a copy of trim_sar, the test counted 150 unknown bits.
 
 Planted fault
@@ -102,7 +135,8 @@ Planted fault
 On a patched copy of commit 77f4305 the logic bench counted 79 failures, because the
 calibrations that should end in range raised CAL_ERR and those beyond the range did not.
 Row logic_bench was missed there (``signoff sim signoff/cedmaccolumn.toml logic``). The
-unpatched bench counts none.
+unpatched bench counts none. A patched copy of commit 73e89d0 also counted 79 failures in
+``tools/logic_bench.py``.
 
 Model sweeps
 ------------
@@ -154,13 +188,16 @@ Frame timing
 
 ``make timing-plot`` runs ``bench/logic/frame_timing_tb.sv`` (a calibration with the
 pattern 1 weights, then an exposure and a read) and draws ``doc/plots/frame_timing.png``
-with ``tools/plot_timing.py``.
+with ``tools/plot_timing.py``. The plot below comes from the model in Icarus at commit
+73e89d0. Every calibration frame starts 1.5 us after the one before it (SEL rises at
+0.75 us), and PRST_N rises 0.2 us into each frame. In the exposure SEL rises at 14.75 us
+and PRST_N at 14.95 us.
 
 .. image:: plots/frame_timing.png
 
 Run time
 --------
 
-The logic bench took 3.2 s of CPU time (3.2 s of wall time) on one core at commit 77f4305,
+The logic bench took 5.8 s of CPU time (5.8 s of wall time) on one core at commit 73e89d0,
 measured with /usr/bin/time. The linearity sweep takes 0.4 s and the calibration sweep 7 s
 for each parameter file.

@@ -5,12 +5,15 @@ Real-number model and its fit
 sources G(VDD - V(PD) - Vsg(I)) with Vsg(I) = PIXEL_VSG + PIXEL_SLOPE ln(I/1 uA) +
 PIXEL_RES I. A photodiode sits at VRST while PRST holds it and at its own level plus a
 release step once PRST lets go. The step is PIXEL_RELEASE, and PIXEL_RELEASE_BACK is added
-when the release comes within 1.5 clock periods of the end of an integration, which is the
-case in every calibration frame but the first. The trim DAC sinks the sum of its bit
-currents, and the integrator output falls from VTOP by INTEG_GAIN times the net charge over
-CF, inside VINT_MIN and VINT_MAX. The sampler holds VINT - VTOP with a pedestal and a slope
-on it and lets it droop, and the comparator decides the held difference against
-COMP_OFFSET. The model calibrates itself, because the logic is the real one.
+when the release comes within 2.5 clock periods of the end of an integration. trim_sar
+releases PRST at the start of cycle 2 of a frame, two periods after the previous frame's
+FLIP falls, so this is the case in every calibration frame but the first. A read comes at
+least three periods after an integration and never takes the term. The trim DAC sinks the
+sum of its bit currents, and the integrator output falls from VTOP by INTEG_GAIN times the
+net charge over CF, inside VINT_MIN and VINT_MAX. The sampler holds VINT - VTOP with a
+pedestal and a slope on it and lets it droop, and the comparator decides the held
+difference against COMP_OFFSET. The model calibrates itself, because the logic is the real
+one.
 
 How the parameters are fitted
 -----------------------------
@@ -132,6 +135,33 @@ The release terms fitted in the same runs:
    * - fast
      - 17.53
      - -0.42
+
+The figures above were made with PRST released at the start of cycle 1. With the release
+at cycle 2, ``signoff sim signoff/cedmaccolumn.toml fit --corner C -j 1`` on commit 73e89d0
+(integrator and sampler extracted, the rest schematic) fitted the release terms below. The
+column then has one more cycle to settle after the previous frame's Cf short, and the
+back-to-back shift has almost gone. The cycle-1 column comes from the release deck of
+commit 044fead, run once in ngspice with the same corner header and netlists.
+
+.. list-table:: Photodiode steps with the release at cycle 2, mV
+   :header-rows: 1
+
+   * - corner
+     - PIXEL_RELEASE
+     - PIXEL_RELEASE_BACK
+     - PIXEL_RELEASE_BACK at cycle 1
+   * - tt
+     - 13.88
+     - +0.17
+     - -0.79
+   * - slow
+     - 10.92
+     - +0.14
+     - -3.32
+
+The step 20 ns after the release did not move. The fast corner and the model bench were not
+run with the new timing, so the agreement figures above are still those of the release at
+cycle 1.
 
 Without the release terms (commit b876bcf) the model calibrated one or two codes above the
 column and agree_pct was 0.71, 2.36 and 0.86 %FS at tt, slow and fast

@@ -239,10 +239,11 @@ result as the difference, never against VTOP.
 
 ## Frames
 
-A frame is 15 cycles of the 10 MHz clock. In the first cycle PRST holds the photodiodes at
-VRST while SEL rises, in the second PRST is released, and the next 13 are the integrator
-frame: precharge of Cf, unity-gain reset, nine cycles of integration, one of track and one
-in which the comparator decides. SEL stays high from the pixel reset cycle to the end of the
+A frame is 15 cycles of the 10 MHz clock. In the first two cycles PRST holds the
+photodiodes at VRST while SEL rises, and PRST is released at the start of the third, which
+is the first of the 13 cycles of the integrator frame: precharge of Cf, unity-gain reset,
+nine cycles of integration, one of track and one in which the comparator decides. SEL
+stays high from the pixel reset cycles to the end of the
 read, so the multiplier's drain never moves while a photodiode floats. Calibration runs nine
 dark frames: an offset frame at code 0, six search frames from the MSB down, a verify frame
 at the final code plus one with the half-LSB sink on, and a residual frame at the final code
