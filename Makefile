@@ -160,7 +160,7 @@ timing-plot:
 
 # the datasheet's table of rows from a finished `make signoff` (RUN_ROOT holds a folder a
 # configuration); RUN_NAME says which run that was, and SCHEMATIC_RUN, SCHEMATIC_NAME add a
-# `signoff sim --schematic` run folder
+# `signoff sim --schematic` run folder. Each table's netlist is read from its run.
 RUN_ROOT ?= build/signoff
 RUN_NAME ?= signoff run of commit $(shell git rev-parse --short HEAD)
 .PHONY: datasheet
@@ -169,4 +169,4 @@ datasheet:
 		--set "$(RUN_NAME), models configuration=$(RUN_ROOT)/cedmaccolumn" \
 		--set "$(RUN_NAME), integrator's configuration (kind analog)=$(RUN_ROOT)/integrator" \
 		--set "$(RUN_NAME), sampler's configuration (kind analog)=$(RUN_ROOT)/sampler" \
-		$(if $(SCHEMATIC_RUN),--schematic "$(SCHEMATIC_NAME)=$(SCHEMATIC_RUN)")
+		$(if $(SCHEMATIC_RUN),--set "$(SCHEMATIC_NAME)=$(SCHEMATIC_RUN)")
