@@ -16,7 +16,7 @@ How the parameters are fitted
 -----------------------------
 
 Every parameter comes from short block runs at the corner under study, made by the bench
-that uses them. ``tools/model_blocks.py`` runs them side by side and ``tools/model_fit.py``
+that uses them. ``tools/model_blocks.py`` runs them one at a time and ``tools/model_fit.py``
 turns their figures into a parameter file (one ``NAME = value`` line each) and the SV
 override list that a testbench includes.
 

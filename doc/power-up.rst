@@ -102,7 +102,7 @@ The bench as two runs
 The runs above were made with the bench as one run: CAL 2 us after the supplies, and a
 second CAL 15 us later, after the first calibration had ended, 33.5 us of transient that
 took 5.6 to 6.3 minutes and, started last of the models configuration's runs, set the end
-of CI. The bench now runs bench/powerup.sp twice side by side (``tools/powerup_bench.py``,
+of CI. The bench now runs bench/powerup.sp twice, one run after the other (``tools/powerup_bench.py``,
 a command bench): with ``late=0`` every source ramps up from zero as in the table at the
 top and CAL comes 2 us after the supplies; with ``late=1`` every source is at its level from
 the operating point on, so the CAL at the same time finds a settled column, as a CAL that

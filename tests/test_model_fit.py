@@ -87,6 +87,19 @@ class Pixel(unittest.TestCase):
             with self.assertRaises(measure.MeasureError):
                 model_fit.fit_pixel(measure.parse_figures(broken))
 
+    def test_short_sweep_fails(self):
+        # the deck's mark for a sweep that came back short, at point 60 (weight 3.5 uS)
+        lines = [line for line in pixel_log().splitlines()
+                 if not line.startswith(("drop_60 =", "current_60 ="))]
+        text = "\n".join(lines + ["drop_60 = -1", "current_60 = 1"]) + "\n"
+        with self.assertRaisesRegex(measure.MeasureError, "came back short"):
+            model_fit.fit_pixel(measure.parse_figures(text))
+
+    def test_plane_missing_its_last_point_fails(self):
+        lines = [line for line in pixel_log().splitlines() if not line.split(" ")[0].endswith("_120")]
+        with self.assertRaisesRegex(measure.MeasureError, "not whole"):
+            model_fit.fit_pixel(measure.parse_figures("\n".join(lines) + "\n"))
+
 
 class Dac(unittest.TestCase):
     def test_known_bits(self):

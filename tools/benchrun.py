@@ -1,8 +1,9 @@
-"""Runs of project decks side by side, for the command benches (column, powerup, model, fit).
+"""Runs of project decks one at a time, for the command benches (column, powerup, model, fit).
 
 A command bench writes its own decks: each is a project deck with the corner's header and
 netlist included and at most one parameter line changed, in a folder of its own under
-$SIGNOFF_DIR, and they run in ngspice side by side.
+$SIGNOFF_DIR. signoff counts a command bench as one run and cannot cap the runs that it
+starts itself, so they run in ngspice one after another unless a bench asks for more.
 """
 
 import concurrent.futures
@@ -15,6 +16,12 @@ import measure
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
+
+# ngspice exits 0 after a failed measure, which keeps its old value, and after most errors
+# in the control block, so the log is read as well as the exit status
+FAILED_MEASURE = re.compile(r"^\s*\.?meas(ure)?\s.*\bfailed!\s*$", re.IGNORECASE)
+NGSPICE_ERROR = re.compile(r"^\s*(error\b(?!\s*=)|fatal\b)|timestep too small|simulation\(s\) aborted",
+                           re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -59,10 +66,29 @@ def corner_deck(path, line=None, replacement=None):
     return variant(text, line, replacement, header, netlist, path)
 
 
-def run_decks(jobs, at_once=None):
+def log_faults(text):
+    """The lines of an ngspice log that void its run: failed measures and errors."""
+    return [line.strip() for line in text.splitlines()
+            if FAILED_MEASURE.search(line) or NGSPICE_ERROR.search(line)]
+
+
+def check_run(run_folder, code):
+    """Why a finished run is void, or None: its exit status, then its log's faults."""
+    if code != 0:
+        return f"ngspice ended with status {code} in {run_folder}"
+    with open(os.path.join(run_folder, "run.log"), errors="replace") as handle:
+        faults = log_faults(handle.read())
+    if faults:
+        more = f" and {len(faults) - 1} more" if len(faults) > 1 else ""
+        return f"{run_folder}/run.log: {faults[0]}{more}"
+    return None
+
+
+def run_decks(jobs, at_once=1):
     """Runs each (folder name, deck text) in ngspice in its own folder under $SIGNOFF_DIR,
-    at most at_once of them at a time (all by default) and in the order given, and returns the
-    run logs in the same order. Any ngspice failure raises once every run has ended."""
+    at most at_once of them at a time and in the order given, and returns the run logs in the
+    same order. A run that fails or whose log shows a failed measure or an ngspice error
+    raises once every run has ended."""
     folder = os.environ["SIGNOFF_DIR"]
     paths = []
     for name, text in jobs:
@@ -79,17 +105,17 @@ def run_decks(jobs, at_once=None):
             return subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=run_folder,
                                   stdout=log, stderr=subprocess.STDOUT).returncode
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=at_once or len(paths)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=at_once) as pool:
         codes = list(pool.map(run, paths))
-    failed = [run_folder for run_folder, code in zip(paths, codes) if code != 0]
-    if failed:
-        raise BenchError("ngspice failed in " + ", ".join(failed))
+    failures = [reason for reason in map(check_run, paths, codes) if reason]
+    if failures:
+        raise BenchError("; ".join(failures))
     return [os.path.join(run_folder, "run.log") for run_folder in paths]
 
 
 def run_variants(deck, line, replacements):
-    """Runs the deck once for each (folder name, replacement line), side by side, and returns
-    the run logs in the same order. Any ngspice failure raises."""
+    """Runs the deck once for each (folder name, replacement line), one at a time, and
+    returns the run logs in the same order. Any failed run raises."""
     return run_decks([(name, corner_deck(deck, line, replacement)) for name, replacement in replacements])
 
 
@@ -97,7 +123,7 @@ def main(kind, deck, line, replacements):
     """Runs the variants, then measure's reading of kind from their logs; the exit status."""
     try:
         logs = run_variants(deck, line, replacements)
-    except BenchError as failure:
+    except (OSError, BenchError) as failure:
         print(f"{kind} bench: {failure}", file=sys.stderr)
         return 1
     return measure.main([kind] + logs)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Column bench: the four patterns as four ngspice runs side by side, then the gain fit.
+"""Column bench: the four patterns as four ngspice runs, one after another, then the gain fit.
 
 Each pattern needs its own power-up calibration and the logic co-simulation cannot be
 restarted inside one ngspice process, so every pattern is its own run of bench/column.sp.

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Model bench: the real-number model against a short transistor column at one corner.
 
-The block runs for the fit and bench/model_column.sp (one calibration, four reads) run side
-by side. The fitted model then runs in Icarus through the transistor run's own sequence,
+The block runs for the fit and bench/model_column.sp (one calibration, four reads) run one
+after another. The fitted model then runs in Icarus through the transistor run's own sequence,
 with each photodiode at VRST less the drop that the transistors achieved, and the reads of
 the two are compared as they come, with no gain fitted in between.
 """
@@ -67,11 +67,10 @@ def main():
     model_folder = os.path.join(folder, "model")
     os.makedirs(model_folder, exist_ok=True)
     try:
-        blocks = model_blocks.jobs()
-        logs = benchrun.run_decks([("column", benchrun.corner_deck(COLUMN_DECK))] + blocks,
-                                  model_blocks.AT_ONCE)
-        column = measure.read_figures(logs[0])
-        parameters, _ = model_blocks.fit(dict(zip((name for name, _ in blocks), logs[1:])))
+        jobs = [("column", benchrun.corner_deck(COLUMN_DECK))] + model_blocks.jobs()
+        logs = dict(zip((name for name, _ in jobs), benchrun.run_decks(jobs, model_blocks.AT_ONCE)))
+        column = measure.read_figures(logs["column"])
+        parameters, _ = model_blocks.fit(logs)
         model_fit.write_parameters(os.path.join(model_folder, "column_model_params.txt"), parameters)
         model_fit.write_include(os.path.join(model_folder, "column_model_params.svh"), parameters)
         write_sequence(os.path.join(model_folder, "model_sequence.svh"), column)

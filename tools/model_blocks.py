@@ -15,11 +15,11 @@ DECKS = {
     "cap": "bench/fit_cap.sp",
 }
 
-# longest first, so that side by side they end together
 ORDER = ("integ", "release", "pixel", "comp", "dac", "cap")
 
-# ngspice runs of one bench at a time, one corner
-AT_ONCE = 4
+# One block run at a time, because signoff counts the bench as one run and its own runs
+# already fill the cores.
+AT_ONCE = 1
 
 
 def jobs():
