@@ -116,7 +116,7 @@ fit: build
 clean:
 	rm -rf build
 
-# trim_sar through the OpenROAD flow, 2 cores, in build/flow; prints the flow's three figures
+# trim_sar through the OpenROAD flow, 2 cores, in build/flow; prints the flow bench's figures
 .PHONY: flow
 flow:
 	rm -rf build/flow

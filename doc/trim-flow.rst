@@ -88,3 +88,45 @@ reset's removal check has 0.314 ns. The block holds 260 cells after synthesis an
 Under ``signoff sim`` the bench took 103 s of wall time and 127 s of CPU time (user and
 system), and ``make flow`` alone 79 s and 96 s, both measured with /usr/bin/time while other
 work shared the machine.
+
+Supply current of the logic
+---------------------------
+
+In the column benches trim_sar runs in Icarus through d_cosim and draws no current, so the
+supply row sees only the sg13g2 buffers of ``ip/trim_sar_io.spice`` on VDDD. The flow bench
+therefore also prints an estimate of the routed block's own current, flow.logic_current_ua
+(no row). ``flow/power.tcl`` reads 6_final.odb with the kit's typical Liberty
+(sg13g2_stdcell_typ_1p20V_25C), extracts the routed wiring at nominal RC, reads the SDC and
+runs OpenSTA's ``report_power``. ``tools/measure.py flow`` divides the total by the Liberty's
+nominal voltage (1.2 V).
+
+OpenSTA gives the clock two transitions per cycle. Every other input is given 0.133
+transitions per cycle, which is EXP and RD in back-to-back reads (two transitions in a
+15-cycle frame), and OpenSTA carries that through the gates and registers. The figure is
+therefore an estimate from activities, not a simulation of the netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input activity (per cycle)
+     - power
+     - current at 1.2 V
+   * - 0, the clock alone
+     - 28.9 uW
+     - 24.1 uA
+   * - 0.05
+     - 50.3 uW
+     - 41.9 uA
+   * - 0.133, as the flow bench sets it
+     - 51.6 uW
+     - 43.0 uA
+   * - 0.2
+     - 53.4 uW
+     - 44.5 uA
+
+These come from the database of one ``make flow`` run with this power step, made on top of
+commit 62fa19c (trim_sar and the flow settings as in 044fead), with ``flow/power.tcl`` run
+again on that database for each activity. That run printed 44.5 uA with the power step's first setting of 0.2. The clock
+alone costs 24 uA, mostly the clock pins of the 44 registers (22.8 uW) and the clock tree
+(6.1 uW), so the estimate is not much lower for quieter inputs. ``make flow`` took 82 s of
+wall time and 100 s of CPU time with other work on the machine.

@@ -362,16 +362,53 @@ class Flow(unittest.TestCase):
 
     def test_command_line(self):
         files = [self.case(name) for name in
-                 ("flow_route_drc.rpt", "flow_route.log", "flow_route_drc.rpt", "flow_sta_slow.log", "flow_sta_fast.log")]
+                 ("flow_route_drc.rpt", "flow_route.log", "flow_route_drc.rpt", "flow_sta_slow.log", "flow_sta_fast.log",
+                  "flow_power_typ.log")]
         result = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "measure.py"), "flow"] + files,
                                 capture_output=True, text=True)
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertEqual(measure.parse_figures(result.stdout),
-                         {"violations": [5.0], "setup_slack_ns": [41.25], "hold_slack_ns": [-0.031]})
+                         {"violations": [5.0], "setup_slack_ns": [41.25], "hold_slack_ns": [-0.031],
+                          "logic_power_uw": [51.6074], "logic_current_ua": [43.0062]})
         missing = files[:2] + [self.case("no_such_report.log")] + files[3:]
         result = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "measure.py"), "flow"] + missing,
                                 capture_output=True, text=True)
         self.assertNotEqual(result.returncode, 0)
-        result = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "measure.py"), "flow"] + files[:4],
+        result = subprocess.run([sys.executable, os.path.join(ROOT, "tools", "measure.py"), "flow"] + files[:5],
                                 capture_output=True, text=True)
         self.assertNotEqual(result.returncode, 0)
+
+
+class LogicPower(unittest.TestCase):
+    def setUp(self):
+        with open(os.path.join(ROOT, "tests", "cases", "flow_power_typ.log")) as handle:
+            self.log = handle.read()
+
+    def test_known_current(self):
+        # 51.607 uW of the routed trim_sar at 1.2 V
+        derived = measure.logic_power(self.log)
+        self.assertAlmostEqual(derived["logic_power_uw"], 51.60744, places=4)
+        self.assertAlmostEqual(derived["logic_current_ua"], 51.60744 / 1.2, places=4)
+
+    def test_supply_divides(self):
+        derived = measure.logic_power(self.log.replace("logic_supply_v = 1.2", "logic_supply_v = 1.5"))
+        self.assertAlmostEqual(derived["logic_current_ua"], 51.60744 / 1.5, places=4)
+
+    def test_missing_and_garbled_fail(self):
+        total = "Total                4.171611e-05 9.812467e-06 7.886520e-08 5.160744e-05 100.0%"
+        self.assertIn(total, self.log)
+        broken = [
+            self.log.replace("logic_supply_v = 1.2\n", ""),
+            self.log.replace("logic_supply_v = 1.2", "logic_supply_v = 0"),
+            self.log.replace(total, ""),
+            self.log.replace(total, total + "\n" + total),
+            self.log.replace(total, total.replace("5.160744e-05", "5.160744e-04")),
+            self.log.replace(total, total.replace("9.812467e-06", "nan")),
+            self.log.replace(total, total.replace("9.812467e-06", "-9.812467e-06")),
+            self.log.replace("Power (Watts)", "Power (mW)"),
+            self.log + self.log,
+            "",
+        ]
+        for text in broken:
+            with self.assertRaises(measure.MeasureError):
+                measure.logic_power(text)

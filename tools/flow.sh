@@ -1,6 +1,6 @@
 #!/bin/bash
 # trim_sar through the stock OpenROAD flow in a folder of its own, then an OpenSTA run at each
-# corner on the final database, and the flow's three figures
+# corner and a power report at the typical one on the final database, and the flow's figures
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -31,6 +31,16 @@ for corner in slow fast; do
     fi
 done
 
+# trim_sar's own supply current, which ngspice never sees because d_cosim draws none
+liberty=${PDK_ROOT:?PDK_ROOT must name the folder of the kits}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+test -f "$liberty" || { echo "flow: no typical Liberty at $liberty" >&2; exit 1; }
+if ! FLOW_LIBERTY=$liberty FLOW_RESULTS=$results FLOW_SDC=$root/flow/trim_sar.sdc \
+        openroad -no_init -exit "$root/flow/power.tcl" > "$work/power_typ.log" 2>&1; then
+    tail -n 20 "$work/power_typ.log" >&2
+    echo "flow: OpenSTA's power report failed, see $work/power_typ.log" >&2
+    exit 1
+fi
+
 python3 "$root/tools/measure.py" flow "$reports/5_route_drc.rpt" "$logs/5_2_route.log" \
     "$reports/drt_antennas.log" \
-    "$work/sta_slow.log" "$work/sta_fast.log"
+    "$work/sta_slow.log" "$work/sta_fast.log" "$work/power_typ.log"

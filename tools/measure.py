@@ -282,6 +282,33 @@ def antenna_violations(log):
     return int(counts[-1])
 
 
+POWER_UNITS = re.compile(r"^\s+Power\s+Power\s+Power\s+Power \(Watts\)\s*$", re.MULTILINE)
+POWER_TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0+%\s*$", re.MULTILINE)
+
+
+def logic_power(log):
+    """Power and supply current of the routed logic from OpenSTA's report_power, at the supply
+    that the power run prints (logic_supply_v)."""
+    supply = need(parse_figures(log), "logic_supply_v")
+    if supply <= 0:
+        raise MeasureError(f"logic supply {supply:g} V is not positive")
+    if len(POWER_UNITS.findall(log)) != 1:
+        raise MeasureError("the power log must hold one report_power table in watts")
+    totals = POWER_TOTAL.findall(log)
+    if len(totals) != 1:
+        raise MeasureError(f"the power log has {len(totals)} total lines, not one")
+    try:
+        internal, switching, leakage, total = (float(value) for value in totals[0])
+    except ValueError:
+        raise MeasureError(f"the power total is no set of numbers: {' '.join(totals[0])}") from None
+    parts = (internal, switching, leakage)
+    if not all(math.isfinite(value) and value >= 0 for value in parts + (total,)):
+        raise MeasureError("the power total holds a negative or non-finite value")
+    if total <= 0 or abs(sum(parts) - total) > 0.01 * total:
+        raise MeasureError(f"the power total {total:g} W is not its parts' sum {sum(parts):g} W")
+    return {"logic_power_uw": total * 1e6, "logic_current_ua": total / supply * 1e6}
+
+
 def flow(drc_report, route_log, setup_figures, hold_figures):
     """The flow's violations and the worst slack of each corner's own timing run."""
     return {
@@ -310,16 +337,18 @@ def main(argv=None):
     parser.add_argument("kind", choices=("column", "cal", "pixel", "powerup", "flow"))
     parser.add_argument("logs", nargs="+", help="bench logs with the raw figures (column: one for each pattern; "
                         "powerup: early, then late; flow: routing DRC report, routing log, antenna report, "
-                        "slow and fast timing logs)")
+                        "slow and fast timing logs, typical power log)")
     args = parser.parse_args(argv)
     try:
         if args.kind == "flow":
-            if len(args.logs) != 5:
-                raise MeasureError("the flow is read from five files")
-            drc, route, antenna, setup, hold = args.logs
+            if len(args.logs) != 6:
+                raise MeasureError("the flow is read from six files")
+            drc, route, antenna, setup, hold, power = args.logs
             # the antenna report must exist, although the log's count is the one read
             read_text(antenna)
-            print_figures(flow(read_text(drc), read_text(route), read_figures(setup), read_figures(hold)))
+            derived = flow(read_text(drc), read_text(route), read_figures(setup), read_figures(hold))
+            derived.update(logic_power(read_text(power)))
+            print_figures(derived)
             return 0
         runs = [read_figures(path) for path in args.logs]
         if args.kind == "column":
