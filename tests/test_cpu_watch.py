@@ -164,30 +164,30 @@ class Sampling(unittest.TestCase):
 
 
 class CommandLine(unittest.TestCase):
+    def watch(self, proc, out):
+        """Runs the watcher on the fake /proc for a second, stops it with SIGTERM; its exit and output."""
+        watcher = subprocess.Popen([sys.executable, os.path.join(ROOT, "tools", "cpu_watch.py"),
+                                    "--proc", proc.folder, "--out", out],
+                                   stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+        time.sleep(1.0)
+        watcher.send_signal(signal.SIGTERM)
+        stdout, stderr = watcher.communicate(timeout=20)
+        return watcher.returncode, stdout, stderr
+
     def test_stops_on_term_and_fails_on_garbled_stat(self):
         proc = FakeProc()
         self.addCleanup(shutil.rmtree, proc.folder)
         now, load, processes = read_case()[0]
         proc.set(load, processes)
         out = os.path.join(proc.folder, "out")
-        watcher = subprocess.Popen([sys.executable, os.path.join(ROOT, "tools", "cpu_watch.py"),
-                                    "--proc", proc.folder, "--out", out],
-                                   stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-        time.sleep(1.0)
-        watcher.send_signal(signal.SIGTERM)
-        stdout, stderr = watcher.communicate(timeout=20)
-        self.assertEqual(watcher.returncode, 0, stderr)
+        code, stdout, stderr = self.watch(proc, out)
+        self.assertEqual(code, 0, stderr)
         self.assertIn("most at once: 5", stdout)
         self.assertTrue(os.path.isfile(os.path.join(out, "processes.csv")))
 
         proc.process("4110", "4110 (ngspice R 1 2 3\n", "/ci")
-        watcher = subprocess.Popen([sys.executable, os.path.join(ROOT, "tools", "cpu_watch.py"),
-                                    "--proc", proc.folder, "--out", out],
-                                   stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-        time.sleep(1.0)
-        watcher.send_signal(signal.SIGTERM)
-        stdout, stderr = watcher.communicate(timeout=20)
-        self.assertEqual(watcher.returncode, 1)
+        code, stdout, stderr = self.watch(proc, out)
+        self.assertEqual(code, 1)
         self.assertIn("unreadable: pid 4110", stdout)
 
 
