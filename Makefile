@@ -53,9 +53,11 @@ typ: build
 cal: build
 	$(SIGNOFF) sim $(CONFIG) cal --corner slow --samples 0 --at maxweights=0 --at weightsigma=0
 
-# calibration under mismatch, fixed seeds
+# calibration under mismatch, fixed seeds, JOBS runs at once; each corner keeps its own folder
+CORNER ?= slow
+JOBS ?= 4
 mc: build
-	$(SIGNOFF) sim $(CONFIG) cal --corner slow --samples $(SEEDS)
+	$(SIGNOFF) sim $(CONFIG) cal --corner $(CORNER) --samples $(SEEDS) -j $(JOBS) --out build/signoff/mc-$(CORNER)
 
 # benches that no row uses, at every corner and under mismatch; figures in build/blocks.log
 blocks: build
