@@ -129,6 +129,11 @@ flow:
 noise: build
 	$(SIGNOFF) sim $(CONFIG) noise --corner tt,slow,fast
 
+# shift of a dark read for 5 mV steps of VDD and VDDD at three instants of its frame
+.PHONY: psr
+psr: build
+	$(SIGNOFF) sim $(CONFIG) psr --corner tt,slow,fast -j 3 --out build/signoff/psr
+
 # datasheet plots from a finished signoff run folder (the one that holds spec/); needs matplotlib and numpy
 RUN ?= build/signoff/cedmaccolumn
 .PHONY: datasheet-plots

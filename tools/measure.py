@@ -291,6 +291,45 @@ def flow(drc_report, route_log, setup_figures, hold_figures):
     }
 
 
+SUPPLY_STEPS = {
+    "release": ("t_release", "t_flip"),
+    "integrate": ("t_flip", "t_track"),
+    "track": ("t_track", "t_held"),
+}
+FAILED_MEASURE = re.compile(r"^\s*meas\b.*\bfailed!", re.MULTILINE)
+SUPPLY_BACK_V = 0.1e-3
+
+
+def supply_rejection(text):
+    """Shift of each stepped read against the read with no step, in %FS per mV of VDD.
+
+    Each step must lie between the two edges of its own read that bound its instant, the
+    supply must be back for the last read, and no measure of the log may have failed.
+    """
+    failed = FAILED_MEASURE.findall(text)
+    if failed:
+        raise MeasureError(f"{len(failed)} measures failed, the first: {failed[0].strip()}")
+    figures = parse_figures(text)
+    out_none = need(figures, "out_none")
+    vdd_none = need(figures, "vdd_none")
+    result = {}
+    shifts = []
+    for read, (start, end) in SUPPLY_STEPS.items():
+        step_time = need(figures, f"t_step_{read}")
+        if not need(figures, f"{start}_{read}") < step_time < need(figures, f"{end}_{read}"):
+            raise MeasureError(f"the {read} step at {step_time:g} s is outside {start} to {end} of its read")
+        step_mv = (need(figures, f"vdd_{read}") - vdd_none) * 1e3
+        if step_mv < 1:
+            raise MeasureError(f"the {read} read has a supply step of {step_mv:g} mV")
+        shifts.append(out_pct(need(figures, f"out_{read}") - out_none) / step_mv)
+        result[f"{read}_pct_per_mv"] = shifts[-1]
+    if abs(need(figures, "vdd_after") - vdd_none) > SUPPLY_BACK_V:
+        raise MeasureError("the supply is not back for the last read")
+    result["worst_pct_per_mv"] = abs(worst(shifts))
+    result["repeat_pct"] = out_pct(need(figures, "out_after") - out_none)
+    return result
+
+
 def read_text(path):
     with open(path) as handle:
         return handle.read()
@@ -307,7 +346,7 @@ def print_figures(derived):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=("column", "cal", "pixel", "powerup", "flow"))
+    parser.add_argument("kind", choices=("column", "cal", "pixel", "powerup", "flow", "psr"))
     parser.add_argument("logs", nargs="+", help="bench logs with the raw figures (column: one for each pattern; "
                         "powerup: early, then late; flow: routing DRC report, routing log, antenna report, "
                         "slow and fast timing logs)")
@@ -320,6 +359,11 @@ def main(argv=None):
             # the antenna report must exist, although the log's count is the one read
             read_text(antenna)
             print_figures(flow(read_text(drc), read_text(route), read_figures(setup), read_figures(hold)))
+            return 0
+        if args.kind == "psr":
+            if len(args.logs) != 1:
+                raise MeasureError("a psr bench is read from one log")
+            print_figures(supply_rejection(read_text(args.logs[0])))
             return 0
         runs = [read_figures(path) for path in args.logs]
         if args.kind == "column":
