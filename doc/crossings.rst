@@ -144,3 +144,48 @@ stays under the 1.32 V of the fast corner (1.290 V, models configuration).
 
 The sampler's own history at the crossings, before and after its layout was mended for
 stress and droop, is in the note on the sampler at the crossings.
+
+Cold at high supply
+-------------------
+
+The boost is largest at 1.32 V, and at 0 C the discharge path is slowest, so the sampler's
+stress is also run at ss and ff at 1.32 V and 0 C, each with both passive corners. These
+four corners are in ``bench/crossings.toml`` but not in ``make crossings``. The figures are
+from ``signoff sim bench/crossings.toml stress --corner
+ss_high_bcs,ss_high_wcs,ff_cold_bcs,ff_cold_wcs -j 4`` on commit 6d5dffc, with the sampler
+extracted and its comparator load as a schematic (signoff files these runs as schematic
+for that reason).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - resistors, capacitors
+     - largest Vgs, Vgd or Vds while boosting (V)
+     - largest gate-to-bulk while boosting (V)
+   * - ss_high_bcs
+     - ss
+     - bcs
+     - 1.306
+     - 1.93
+   * - ss_high_wcs
+     - ss
+     - wcs
+     - 1.295
+     - 1.96
+   * - ff_cold_bcs
+     - ff
+     - bcs
+     - 1.280
+     - 1.84
+   * - ff_cold_wcs
+     - ff
+     - wcs
+     - 1.273
+     - 1.86
+
+Every crossing stays under the 1.32 V limit of the stress row. The highest figure is at
+ss with bcs passives, 1.306 V, above the 1.290 V of the fast corner where the row is
+judged, so the margin at 1.32 V is 14 mV and it is set by the slow process, not the fast
+one. The gate-to-bulk voltage reaches 1.96 V at ss_high_wcs, where it is printed only.
