@@ -53,9 +53,11 @@ typ: build
 cal: build
 	$(SIGNOFF) sim $(CONFIG) cal --corner slow --samples 0 --at maxweights=0 --at weightsigma=0
 
-# calibration under mismatch, fixed seeds
+# calibration under mismatch, fixed seeds, JOBS runs at once; each corner keeps its own folder
+CORNER ?= slow
+JOBS ?= 4
 mc: build
-	$(SIGNOFF) sim $(CONFIG) cal --corner slow --samples $(SEEDS)
+	$(SIGNOFF) sim $(CONFIG) cal --corner $(CORNER) --samples $(SEEDS) -j $(JOBS) --out build/signoff/mc-$(CORNER)
 
 # benches that no row uses, at every corner and under mismatch; figures in build/blocks.log
 blocks: build
@@ -126,6 +128,11 @@ flow:
 .PHONY: noise
 noise: build
 	$(SIGNOFF) sim $(CONFIG) noise --corner tt,slow,fast
+
+# shift of a dark read for 5 mV steps of VDD and VDDD at three instants of its frame
+.PHONY: psr
+psr: build
+	$(SIGNOFF) sim $(CONFIG) psr --corner tt,slow,fast -j 3 --out build/signoff/psr
 
 # datasheet plots from a finished signoff run folder (the one that holds spec/); needs matplotlib and numpy
 RUN ?= build/signoff/cedmaccolumn
