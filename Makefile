@@ -122,7 +122,7 @@ clean:
 .PHONY: flow
 flow:
 	rm -rf build/flow
-	bash tools/flow.sh build/flow
+	FLOW_CORES=2 bash tools/flow.sh build/flow
 
 # small-signal noise of the integrator and the estimate of one read, at every corner
 .PHONY: noise

@@ -11,7 +11,10 @@ mkdir -p "$work"
 # Yosys's abc hangs under a long TMPDIR.
 export TMPDIR=/tmp
 
-if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 \
+# One core by default, because signoff counts this bench as one run of the cores it hands out.
+cores=${FLOW_CORES:-1}
+
+if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$cores" \
         > "$work/flow.log" 2>&1; then
     tail -n 30 "$work/flow.log" >&2
     echo "flow: the OpenROAD flow failed, see $work/flow.log" >&2
