@@ -159,9 +159,49 @@ commit 044fead, run once in ngspice with the same corner header and netlists.
      - +0.14
      - -3.32
 
-The step 20 ns after the release did not move. The fast corner and the model bench were not
-run with the new timing, so the agreement figures above are still those of the release at
-cycle 1.
+The step 20 ns after the release did not move. The model bench of the CI run of commit
+2106e98 on a clean clone, with the release at cycle 2, the model's back-to-back term
+applied two cycles after an integration, and the drops from the shared include, gave the
+reads below (integrator and sampler extracted, the rest schematic; the model in Icarus).
+Its fitted PIXEL_RELEASE_BACK was +0.17, +0.14 and +0.08 mV at tt, slow and fast.
+
+.. list-table:: Model against transistors with the release at cycle 2, %FS
+   :header-rows: 1
+
+   * - corner
+     - pattern 1
+     - pattern 2
+     - pattern 3
+     - pattern 4
+     - agree_pct
+     - trim codes (transistors, model)
+   * - tt
+     - 34.75, 34.83
+     - 35.02, 35.06
+     - 48.70, 48.88
+     - 21.33, 21.36
+     - 0.18
+     - 28, 28
+   * - slow
+     - 29.08, 29.68
+     - 28.30, 28.87
+     - 41.26, 41.98
+     - 17.95, 18.34
+     - 0.72
+     - 31, 31
+   * - fast
+     - 39.99, 40.02
+     - 42.25, 42.24
+     - 56.28, 56.41
+     - 23.71, 23.68
+     - 0.13
+     - 26, 26
+
+The reads are up to 1.5 %FS higher than in the first table. Between the two runs the
+transistor column's release, its photocurrent window (0.5 us from a cycle after the
+release, where it was 0.7 us from 0.4 us after EXP) and the drop measure all changed, and
+no run separates them. The model follows the transistors either way. Its lead at slow
+stays, for the reasons in the next section.
 
 Without the release terms (commit b876bcf) the model calibrated one or two codes above the
 column and agree_pct was 0.71, 2.36 and 0.86 %FS at tt, slow and fast

@@ -73,21 +73,22 @@ routing.
    * - flow.setup_slack_ns (slow, derated)
      - flow_setup
      - at least 0
-     - 66.62 ns
+     - 66.95 ns
    * - flow.hold_slack_ns (fast, derated)
      - flow_hold
      - at least 0
-     - 0.186 ns
+     - 0.214 ns
 
-These come from ``signoff sim signoff/cedmaccolumn.toml flow --corner tt`` on commit
-fd2ed2f, the same to the last digit as two runs of ``tools/flow.sh`` before it. The worst
+These come from the flow bench of the CI run of commit 2106e98 on a clean clone, which
+reran the flow after the release of PRST moved to cycle 2 and RD was taken in any cycle of
+an exposure (``make flow`` on commit 73e89d0 gave the same). Before that change, commit
+fd2ed2f gave 66.62 and 0.186 ns. The worst
 setup path runs from OVER, after its 30 ns input budget, into the trim register. The worst
 hold path is the feedback of a search register onto itself (result[5]) at fast, and the
 reset's removal check has 0.314 ns. The block holds 260 cells after synthesis and
 5429 um² of cells after repair (47% of the core), including 57 hold buffers.
-Under ``signoff sim`` the bench took 103 s of wall time and 127 s of CPU time (user and
-system), and ``make flow`` alone 79 s and 96 s, both measured with /usr/bin/time while other
-work shared the machine.
+The cell counts are from commit fd2ed2f. In the CI run the bench ran OpenROAD on one core
+and its tools took 54 s of CPU time (tools/cpu_watch.py).
 
 Supply current of the logic
 ---------------------------

@@ -68,3 +68,5 @@ added to the deck for this comparison only (integrator and sampler extracted, th
 blocks schematic). Their ideal sums at tt are 2.310, 2.102, 3.159 and 1.470 uA, and every
 achieved drop is within 0.34 % of its pattern's at tt, 1.06 % at slow (pattern 4's 25 mV
 drop, 0.26 mV short) and 0.75 % at fast.
+
+The CI run of commit 2106e98 on a clean clone gave the same figures to the digits shown.

@@ -50,3 +50,5 @@ read_shift holds it to the budget's 0.2 %FS at every corner.
 The right column comes from `signoff sim signoff/cedmaccolumn.toml column --corner
 tt,slow,fast` on the working tree after commit 044fead (integrator and sampler extracted,
 the other blocks schematic).
+
+The CI run of commit 2106e98 on a clean clone gave the same figures to the digits shown.

@@ -33,55 +33,68 @@ capacitance; the pixels, trim DAC and comparator are schematics with junction ar
 estimated wire loads. Every bench that holds the integrator or the sampler simulates their
 extracted netlists. signoff labels these rows "on the schematic", because it calls a run
 schematic while any cell of it is undrawn. The figures come from one run of `.ci/run` on a
-clean clone of commit 2c4c74f with an empty HOME (`make test`, 1649 s of wall time on 8
+clean clone of commit 2106e98 with an empty HOME (`make test`, 1598 s of wall time on 8
 cores). It ended in SIGNOFF PASS for signoff/cedmaccolumn.toml and in SIGNOFF OPEN for the
 integrator's and sampler's configurations, whose one row each stands in signoff/pending
-with a 'tool:' reason (below). The datasheet, doc/datasheet.md, tables every row from that
-run's values.
+until the blocks of their benches are drawn (below). The datasheet, doc/datasheet.md,
+tables every row from that run's values.
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| column-sum error after calibration and one gain (sum_typ, sum) | at most 5 %FS | 1.18 | 1.08 | 1.57 | met |
-| fitted gain (printed) | | 83.3% | 74.1% | 93.9% | |
-| supply current, readout frame | at most 80 uA | 60.0 | | | met |
+| column-sum error after calibration and one gain (sum_typ, sum) | at most 5 %FS | 0.85 | 0.49 | 1.43 | met |
+| fitted gain (printed) | | 84.7% | 74.7% | 94.1% | |
+| supply current, readout frame (trim_sar's own current left out, see Open) | at most 80 uA | 60.1 | | | met as simulated |
 | offset before trim, 40 seeds (printed) | | | 27.3 to 28.4 %FS | | |
 | offset inside the trim range, 40 seeds | 38 of 40 | | 40 of 40 | | met |
-| residual offset within 2% FS, 40 seeds | 38 of 40 | | 40 of 40 (-0.69 to +1.03 %FS) | | met |
+| residual offset within 2% FS, 40 seeds | 38 of 40 | | 40 of 40 (-0.57 to +1.13 %FS) | | met |
 | residual offset within 1% FS (stretch) | 38 of 40 | | 39 of 40 | | met |
 | hold settling to 0.5% of a 0.5 V step | at most 40 ns | | 31.96 | | met |
 | hold droop over 2 us | at most 3 mV (stretch 1) | | | 0.918 | met; stands in for sampler:spec:droop |
 | largest Vgs, Vgd or Vds while boosting | at most 1.32 V | | | 1.289 | met |
 | largest gate-to-bulk while boosting (printed) | | | | 1.78 V | |
 | integrator loop phase margin, worse phase | at least 45 deg | 66.6 | 62.6 | 74.2 | met; stands in for integrator:spec:stability |
-| model against transistors, largest difference of the four reads | at most 2 %FS | 0.17 | 0.73 | 0.13 | met (model in Icarus against the transistor column) |
+| model against transistors, largest difference of the four reads | at most 2 %FS | 0.18 | 0.72 | 0.13 | met (model in Icarus against the transistor column) |
 | logic bench failures; unknown outputs after reset | 0; 0 | 0; 0 | | | met (Icarus) |
-| routing and antenna violations; setup slack at slow; hold slack at fast, 5% derate | 0; 0 ns; 0 ns | 0; 66.62 ns; 0.186 ns | | | met (routed trim_sar) |
-| calibration with four 6 uS weights ends in range (own row) | CAL_ERR low | in range | in range | in range | met |
+| routing and antenna violations; setup slack at slow; hold slack at fast, 5% derate | 0; 0 ns; 0 ns | 0; 66.95 ns; 0.214 ns | | | met (routed trim_sar) |
+| calibration with four 6 uS weights ends in range (own row) | CAL_ERR low | code 43 | code 46 | code 40 | met |
+| achieved photodiode drops against the patterns', worst of sixteen (own row) | at most 2 % | 0.34 | 1.06 | 0.75 | met |
+| dark read after a pattern's read against its calibration's residual frame (own row) | at most 0.2 %FS | 0.064 | 0.033 | 0.039 | met |
+| residual offset, pattern 2 weights, nominal devices (own row, printed) | | -0.18 %FS | +0.32 %FS | -1.23 %FS | |
 | pixel linearity, four pixels at the worst point (own row) | at most 2.5 %FS | 1.46 | 1.95 | 1.21 | met |
-| power-up: code of a CAL 2 us after the supplies against a CAL on a settled column (own row) | within 1 LSB | | 0 | 0 | met |
+| power-up: code of a CAL 2 us after the supplies against a second CAL on the settled column (own row) | within 1 LSB | | 0 | 0 | met |
 | trim DAC's worst DNL, nominal devices, from the fit (own row) | at most 0.25 LSB | 0.0005 | 0.0014 | 0.0013 | met |
 | fitted Cf against sixteen cap_cmim units (own row) | 0 to 1.5% | 0.80 | 0.73 | 0.89 | met |
 
-The own rows (range_max_weights, pixel_linearity, powerup, fit_dac_dnl, fit_cf) are the
-project's, not the specification's. The model, logic and flow rows are judged at tt only
-in name: the model bench runs at every corner, the logic runs in Icarus at no corner, and
-the flow judges its own slow and fast Liberty corners.
+The own rows are the project's, not the specification's. The model, logic and flow rows are
+judged at tt only in name: the model bench runs at every corner, the logic runs in Icarus at
+no corner, and the flow judges its own slow and fast Liberty corners.
 
-Every figure of the rows that the previous CI run (commit 9ea5206) also had came out the
-same to the digits shown, except the spread of the 40 seeds: the weights' instance lines
-moved into an include of their own, which changes the order in which the seeds' mismatch is
-drawn, so each seed now draws other devices. The offset before trim spans 27.35 to 28.43
-%FS (27.16 to 28.39 before) and the residual -0.69 to +1.03 %FS (-1.10 to +0.93), with the
-same counts in and out of each limit.
+Against the previous CI run (commit 2c4c74f), three changes moved the column's figures. The
+column bench takes each photodiode drop over the integration window instead of at the FLIP
+edge, and sets each photocurrent from the PD node's capacitance measured at the corner, so
+the patterns are now driven to within 1.06 % of their products instead of 88 to 90 %
+(doc/failures/column-drops.rst). trim_sar releases PRST at the start of cycle 2 instead of
+cycle 1, which took the read's shift against its calibration at slow from -0.44 to -0.50
+%FS to +0.02 to +0.03 (doc/failures/pixel-release-coupling.rst). The column-sum error fell
+from 1.18 / 1.08 / 1.57 %FS to 0.85 / 0.49 / 1.43 (tt, slow, fast). The 40 seeds' residual
+moved from -0.69 to +1.03 %FS to -0.57 to +1.13, with the same counts in and out of each
+limit.
 
 ### Open
 
-signoff/pending holds two rows, both with a 'tool:' reason. signoff holds a row to the
-schematic while any cell of its bench has no layout, and the loop and droop benches keep
-their real loads (pixels, trim DAC, comparator), which have no configuration to be drawn
-under. So integrator:spec:stability and sampler:spec:droop stay open in the drawn blocks'
-own configurations, and the figures above, from the same benches on the extracted blocks
-with their schematic loads, stand in. No row of the specification is missed.
+signoff/pending holds three rows.
+
+- integrator:spec:stability and sampler:spec:droop. signoff judges a row on the layout only
+  when every cell of its bench is drawn, and the loop and droop benches keep their real
+  loads (pixels, trim DAC, comparator), which are schematics until they are drawn. The
+  rows are met on the extracted integrator and sampler with those schematic loads (the
+  figures above), and both blocks pass DRC and LVS.
+- supply_with_logic. The supply row counts VDDD only through the standard-cell buffers,
+  because trim_sar runs in Icarus through d_cosim and draws no current in ngspice. The flow
+  bench's OpenSTA estimate of the routed trim_sar at tt and 10 MHz is 43.0 uA (24 uA with the
+  clock alone), which would take the column to about 103 uA against the specification's
+  80 uA. The clock pins of its 44 registers and the clock tree take most of it. No fix has
+  been tried yet (doc/failures/logic-supply-current.rst).
 
 Both drawn blocks pass the kit's DRC with zero errors and match in LVS (signoff/integrator.toml,
 signoff/sampler.toml, same run):
@@ -104,13 +117,13 @@ and the dark read.
 
 ![column bench, pattern 1, tt](doc/plots/column_tt_pattern1.png)
 
-Known limits. With the 8u/0.5u multiplier a read sits 0.44 to 0.50 %FS below the
-calibration's residual frame at slow, over the 0.2% that the error budget gives
-feedthrough, because COL is still settling when PRST is released in back-to-back
-calibration frames (doc/failures/pixel-release-coupling.rst). It stays inside the
-column-sum error of the row sum. The verify frame does not see a search bit that was kept
-wrongly; the logic bench keeps that case as a listed miss (logic.known_misses = 1,
-doc/failures/verify-misses-kept-bit.rst).
+Known limits. The verify frame does not see a search bit that was kept wrongly; the logic
+bench keeps that case as a listed miss (logic.known_misses = 1,
+doc/failures/verify-misses-kept-bit.rst). A step of VDD after the release of PRST moves a
+read by up to 0.23 %FS per mV, because the photodiodes float from the release on, so VDD
+must hold within about 2 mV from the release to the end of TRACK (`make psr`,
+doc/supply-and-corners.rst). At fast the LSB is 2.6 %FS, and 26 of 40 mismatch seeds
+calibrate to within 1 %FS (`make mc CORNER=fast`, same note).
 
 ### The model, the logic and the flow
 
@@ -121,7 +134,7 @@ calibration with pattern 1's weights, then the four patterns read back to back w
 weights stepped by a bench model), runs the fitted model in Icarus through the same
 sequence, and compares the reads with no gain in between. Both calibrations end at the same
 code at every corner. The fit bench runs the same block runs and holds two fitted figures
-against the design's own values. The logic bench (doc/logic-bench.rst) runs 189 checks of
+against the design's own values. The logic bench (doc/logic-bench.rst) runs 234 checks of
 trim_sar around the model and the reset test 801 resets, and the flow (doc/trim-flow.rst)
 takes trim_sar through the stock OpenROAD flow with CORNERS = slow fast. The datasheet has
 the model's linearity over the whole plane and its calibration over a sweep of dark
@@ -137,7 +150,7 @@ offsets, with a comparison at a few points against the transistors.
 | hold_plate_open | tests/faults/hold_plate_open.patch | the TopMetal1 strip from each switch up to its capacitor's top plate left out of the sampler's layout script (`build = "make gds"`) | LVS of the sampler |
 
 All four were caught in the run above (faults check of signoff/cedmaccolumn.toml, 3 of 3,
-73 s; of signoff/sampler.toml, 1 of 1).
+163 s; of signoff/sampler.toml, 1 of 1).
 
 ### Benches that no row uses
 
@@ -178,34 +191,41 @@ every figure and what that costs.
 
 ### CPU time
 
-In the CI run above the spec check of the models configuration took 1492 s of wall time,
-its faults check 73 s, and the whole of `.ci/run` 1649 s on 8 cores, with 200 minutes of
-user CPU time in all. Each ngspice run is single-threaded. The table gives each run's time
-from its run folder's file times in that run. Where more runs than cores ran at once (the
-column bench's twelve runs start together beside the first cal seeds) these times are
-wall time, not CPU time; one column run (tt, pattern 1), rerun alone under /usr/bin/time,
-took 196 s of CPU time.
+The CI run above took 1598 s of wall time on 8 cores: 1349 s for the spec check of the models
+configuration, 163 s for its faults check, and the rest for the unit tests, the build and
+the two drawn blocks' configurations. `/usr/bin/time` gave 182 minutes of user CPU time for
+the whole of `.ci/run` (200 in the run of 2c4c74f), against an aim of 150. CI starts
+`tools/cpu_watch.py` beside `make test`. It reads every simulator and layout process from
+/proc every 2 s, with its run folder and CPU time, and prints the table below, how many ran
+at once, and the load, to the CI log. In this run 8 ran at once for the first 21 minutes
+and never more, with a one-minute load average of 8.0 to 8.3. A command bench (column, model,
+fit) runs its own ngspice runs one after the other, because signoff counts it as one run,
+and the flow bench gives OpenROAD one core for the same reason.
 
-| bench | runs in CI | time of one run | time in all |
+| bench | runs in CI | CPU of one run | CPU in all |
 |---|---|---|---|
-| column | 12 (4 patterns at 3 corners) | 3.3 min CPU (tt, alone); 7.3 to 8.0 min of wall time in CI | about 40 min CPU |
-| cal | 40 seeds at slow, and range_max_weights at 3 corners | 2.1 to 5.6 min | 130 min |
-| model | 3 (block runs and the transistor column side by side, then Icarus) | 5.4 to 5.9 min of wall time; 4.7 to 5.3 min CPU (doc/model.rst) | about 15 min CPU |
-| powerup | 4 (early and late CAL at slow and fast) | 3.7 to 4.2 min | 16 min |
-| fit | 3 (the model's block runs, up to four side by side) | 0.8 to 0.9 min of wall time, 1.4 min CPU | about 4 min CPU |
-| flow | 1 (OpenROAD flow on 2 cores, OpenSTA at slow and fast) | 2.6 min of wall time | about 3 min CPU |
-| logic | 1 (Icarus) | 6 s | 6 s |
-| pixel | 3 | 0.2 to 0.4 min | 0.9 min |
-| loop | 3, and 3 more in the integrator's configuration | 1.3 to 1.9 min | about 9 min |
-| settle, stress, droop | 1 each, droop again in the sampler's configuration | 1.5, 1.0, 0.4 min | 3.3 min |
-| faults | pixel at 3 corners, fit at 3 corners, logic once | | 73 s of wall time |
+| cal | 40 seeds at slow, and range_max_weights at 3 corners | 2.2 min | 95.6 min |
+| column | 3 corners, each 4 photodiode charge runs and 4 pattern runs, one after the other | 3.1 min a pattern, 0.1 min a charge run | 39.7 min |
+| model | 3 corners, each 6 block runs and the transistor column, then Icarus | 5.3 min a corner | 15.9 min |
+| powerup | 1 run of 32.3 us at slow and fast | 5.1 min | 10.3 min |
+| fit | 3 corners, each 6 block runs | 1.4 min a corner | 4.3 min |
+| loop | 3, and 3 more in the integrator's configuration | 0.7 min | 4.4 min |
+| settle, stress, droop, pixel | 1, 1, 2 (once in the sampler's configuration) and 3 | 1.2, 0.8, 0.25, 0.25 min | 3.2 min |
+| flow | 1 (OpenROAD on one core, OpenSTA at slow, fast and typical) | 0.9 min | 0.9 min |
+| logic | 1 (Icarus) | 3 s | 3 s |
+| DRC, LVS, extraction | integrator and sampler | | 0.3 min |
+| faults | fit at 3 corners, pixel at 3 corners, logic once | | 4.6 min |
 
-The runs start in the order of the rows, the locked file's first, then the own rows. The
-model bench was the one addition that mattered: it and the fit bench added about 20 CPU
-minutes, and the spec check took 54 s longer than in the clean-clone run of 3e95a44 (1438 s). Until commit
-0473feb the power-up bench was one run of 33.5 us with two CALs, which took 5.6 to 6.3
-minutes at the end of CI, and the pixel bench solved each point as an operating point of its
-own (doc/power-up.rst, doc/pixel-linearity.rst).
+That is 179 minutes in simulator and layout processes. Against the run of 2c4c74f, the
+power-up bench became one run with two CALs (16 to 10 minutes), the cal and column decks stop
+just after their last measure (2 to 3 % each), and the column bench gained its twelve short
+charge runs (1.6 minutes). The cal bench is more than half of the total: its 43 runs of
+14.45 us each simulate the extracted integrator, which Magic writes as 215 transistors,
+one a finger, against 65 in the schematic. KLU in place of the default sparse solver saved 3 to 6 % of
+a cal run at slow, with the same figures to six digits in that one run, and is not in use
+because a change of solver must first be compared on every row. `set xtrtol=7` moved the
+drops and codes (doc/simulator-settings.rst). The aim of 150 minutes is not met. The
+watcher misses processes shorter than 2 s, such as Magic's extraction and Netgen's LVS.
 
 The column, cal, power-up and model column decks set `.option reltol=1e-3` over the
 configuration's 1e-4; doc/simulator-settings.rst compares every figure that they feed at
@@ -280,7 +300,8 @@ Other targets:
 | `make gds` | draws build/gds/integrator.gds and build/gds/sampler.gds from the KLayout scripts |
 | `make pex` | extracts both blocks with `signoff extract` |
 | `make layout-plots` | redraws the two layout PNGs from the GDS |
-| `make cal`, `make mc SEEDS=40` | one calibration at slow with nominal devices, or under mismatch |
+| `make cal`, `make mc SEEDS=40` | one calibration at slow with nominal devices, or under mismatch (CORNER=tt or fast for another corner, JOBS runs at once) |
+| `make psr` | the supply rejection bench at every corner: dark reads with 5 mV steps of VDD and VDDD at three instants of the frame |
 | `make blocks` | the integ, comp and dac benches at every corner and under mismatch |
 | `make crossings` | the shortest benches at the crossings of the ranges |
 | `make plots` | the waveform plot from the last `make typ` (needs matplotlib and numpy) |
@@ -292,8 +313,9 @@ file that the model sweeps take.
 Power-up. CAL must come at least 2 us after the supplies are up, with VCOL, VCOLP, VTOP,
 VRST and IBIAS at their levels within 1 us of the supplies. The trim DAC's reference
 (about 30 pF of sink gates) charges from the replica's current; the power-up bench ramps
-every source and ends, at slow and fast, in the same code within one as a calibration on
-a settled column, which stands for a CAL that comes late (row powerup, doc/power-up.rst).
+every source and ends, at slow and fast, in the same code within one as a second
+calibration on the settled column, which stands for a CAL that comes late (row powerup,
+doc/power-up.rst).
 Delays down to 0.6 us gave the same code at slow; at fast only 2 us was run.
 
 The comparator must only be clocked in calibration frames, because after a decision both
@@ -321,7 +343,7 @@ The project needs these, installed on the machine:
 | rtl/ | the trim search, its d_cosim wrapper and the real-number model of the column |
 | flow/ | the OpenROAD flow's design configuration, SDC and OpenSTA script for trim_sar |
 | bench/ | ngspice benches, the weight and photodiode bench models; bench/logic/ the Icarus testbenches |
-| tools/ | the measurement module, the column and power-up benches' runners and the plot scripts |
+| tools/ | the measurement module, the runners of the column, model and fit benches, the datasheet generator, the CPU watch of CI and the plot scripts |
 | tests/ | unit tests of the measurement module, test inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the sign-off configurations (models, integrator, sampler), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (models, integrator, sampler), the locked limits (also of the pixel, trim DAC and comparator, for their configurations to come) and the pending list |
 | doc/ | design review, layout and design notes, design failures met on the way (doc/failures/) |
