@@ -18,10 +18,6 @@ cedmaccolumn: power-up calibration and read of the four test patterns
 * replaces this line, so that every achieved drop meets its pattern's.
 .param pattern=1 cpd1=21f cpd2=21f cpd3=21f cpd4=21f
 .include $ROOT/bench/include/patterns.spice
-.csparam charge1={cpd1*drop1}
-.csparam charge2={cpd2*drop2}
-.csparam charge3={cpd3*drop3}
-.csparam charge4={cpd4*drop4}
 .csparam pattern_drop1={drop1}
 .csparam pattern_drop2={drop2}
 .csparam pattern_drop3={drop3}
@@ -79,15 +75,11 @@ meas tran out_dark find vout at=$&t_at
 
 .include $ROOT/bench/include/drop_measures.spice
 
-* the pattern's drops and the photocurrents' charge
+* the pattern's drops
 echo pattern_drop1 = $&pattern_drop1
 echo pattern_drop2 = $&pattern_drop2
 echo pattern_drop3 = $&pattern_drop3
 echo pattern_drop4 = $&pattern_drop4
-echo charge1 = $&charge1
-echo charge2 = $&charge2
-echo charge3 = $&charge3
-echo charge4 = $&charge4
 
 * supply and reference current over the read frame and the reset after it
 let t_begin = t_integrate - 200n

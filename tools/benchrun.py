@@ -11,13 +11,13 @@ import os
 import re
 import subprocess
 
+import measure
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
 
-# ngspice exits 0 after a failed measure, which keeps its old value, and after most errors
-# in the control block, so the log is read as well as the exit status
-FAILED_MEASURE = re.compile(r"^\s*\.?meas(ure)?\s.*\bfailed!\s*$", re.IGNORECASE)
+# ngspice exits 0 after a failed measure and after most errors in the control block, so the
+# log is read as well as the exit status
 NGSPICE_ERROR = re.compile(r"^\s*(error\b(?!\s*=)|fatal\b)|timestep too small|simulation\(s\) aborted",
                            re.IGNORECASE)
 
@@ -67,7 +67,7 @@ def corner_deck(path, line=None, replacement=None):
 def log_faults(text):
     """The lines of an ngspice log that void its run: failed measures and errors."""
     return [line.strip() for line in text.splitlines()
-            if FAILED_MEASURE.search(line) or NGSPICE_ERROR.search(line)]
+            if measure.FAILED_MEASURE.search(line) or NGSPICE_ERROR.search(line)]
 
 
 def check_run(run_folder, code):

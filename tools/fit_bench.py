@@ -15,7 +15,7 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     try:
         jobs = model_blocks.jobs()
-        logs = benchrun.run_decks(jobs, model_blocks.AT_ONCE)
+        logs = benchrun.run_decks(jobs)
         parameters, figures = model_blocks.fit(dict(zip((name for name, _ in jobs), logs)))
         model_fit.write_parameters(os.path.join(folder, "column_model_params.txt"), parameters)
     except (OSError, benchrun.BenchError, measure.MeasureError) as failure:

@@ -25,6 +25,9 @@ RESIDUAL_STRETCH_PCT = 1.0
 # ngspice prints "name = value", and for some measures "at= time" or "from= ... to= ..." after it
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)")
 
+# ngspice reports a measure that found no event and keeps the measure's old value
+FAILED_MEASURE = re.compile(r"^\s*\.?meas(?:ure)?\b.*\bfailed!", re.IGNORECASE | re.MULTILINE)
+
 
 class MeasureError(Exception):
     pass
@@ -207,6 +210,15 @@ def plane_points(figures):
     points = []
     for index in sorted(indices):
         points.append(tuple(need(figures, f"{kind}_{index}") for kind in ("weight", "drop", "current")))
+
+    # The deck prints drop -1 V and 1 A for every point of a sweep that came back short.
+    counts = {}
+    for weight, drop, _ in points:
+        if drop < -DARK_DROP_V:
+            raise MeasureError(f"pixel point at {weight:g} S has drop {drop:g} V, so its sweep came back short")
+        counts[weight] = counts.get(weight, 0) + 1
+    if len(set(counts.values())) != 1:
+        raise MeasureError(f"pixel plane is not whole: {min(counts.values())} to {max(counts.values())} drops a weight")
     return points
 
 
@@ -355,7 +367,6 @@ SUPPLY_STEPS = {
     "integrate": ("t_flip", "t_track"),
     "track": ("t_track", "t_held"),
 }
-FAILED_MEASURE = re.compile(r"^\s*meas\b.*\bfailed!", re.MULTILINE)
 SUPPLY_BACK_V = 0.1e-3
 
 

@@ -68,7 +68,7 @@ def main():
     os.makedirs(model_folder, exist_ok=True)
     try:
         jobs = [("column", benchrun.corner_deck(COLUMN_DECK))] + model_blocks.jobs()
-        logs = dict(zip((name for name, _ in jobs), benchrun.run_decks(jobs, model_blocks.AT_ONCE)))
+        logs = dict(zip((name for name, _ in jobs), benchrun.run_decks(jobs)))
         column = measure.read_figures(logs["column"])
         parameters, _ = model_blocks.fit(logs)
         model_fit.write_parameters(os.path.join(model_folder, "column_model_params.txt"), parameters)

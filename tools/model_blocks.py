@@ -17,10 +17,6 @@ DECKS = {
 
 ORDER = ("integ", "release", "pixel", "comp", "dac", "cap")
 
-# One block run at a time, because signoff counts the bench as one run and its own runs
-# already fill the cores.
-AT_ONCE = 1
-
 
 def jobs():
     """(folder name, deck) of each block run at this corner."""

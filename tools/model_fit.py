@@ -102,19 +102,8 @@ def fit_pixel(figures):
     """
     supply = need(figures, "supply_v")
     reset = need(figures, "reset_v")
-    plane = measure.plane_points(figures)
-
-    # The deck prints drop -1 V and 1 A for every point of a sweep that came back short.
-    drops = {}
-    for weight, drop, current in plane:
-        if drop < -measure.DARK_DROP_V:
-            raise MeasureError(f"pixel point at {weight:g} S has drop {drop:g} V, so its sweep came back short")
-        drops[weight] = drops.get(weight, 0) + 1
-    if len(set(drops.values())) != 1:
-        raise MeasureError(f"pixel plane is not whole: {min(drops.values())} to {max(drops.values())} drops a weight")
-
     basis, targets, weights, points = [], [], [], []
-    for weight, drop, current in plane:
+    for weight, drop, current in measure.plane_points(figures):
         positive("pixel weight", weight)
         positive("pixel current", current)
         basis.append([1.0, math.log(current / I_REF), current])
