@@ -3,9 +3,9 @@ Integrator layout
 
 The integrator is drawn by ``layout/integrator.py``, a KLayout script that places the
 kit's PCells (SG13_dev) one at a time and draws every wire itself, with the primitives
-of ``layout/drawing.py``. The block is 96.6 um wide and 166.9 um tall (16118 um², the
-bounding box of the GDS that ``make gds`` draws at commit 666b01d); it was 92.3 um wide
-(15402 um²) before the booster's tail was doubled. Cf and its buses take the upper 109 um.
+of ``layout/drawing.py``. The block is 96.6 um wide and 168.0 um tall (16231 um², signoff's
+figure integrator.area_um2 for the GDS that ``make gds`` draws from the script as it is
+now). Cf and its buses take the upper 110 um.
 
 .. image:: plots/integrator_layout.png
    :width: 60%
@@ -16,10 +16,13 @@ Floorplan
 From the top down the block has these bands:
 
 - Cf, sixteen 20.92 um units in a 4 x 4 array, with a channel under each row of units;
+  the units of a row are 1.8 um apart (4.6 um between the middle columns, for the
+  trunks), and the rows are 27.72 um apart;
 - the output capacitor (xccomp) at the lower left corner of the array, and beside it the
   row of switches: xtop and xflipp in a well on VDD, then xflipn, xshort, xrst and xpre;
 - the OTA's PMOS (top mirror, PMOS cascodes and their bias) on the right;
-- the bias mirrors on the left, and the NMOS cascodes with the whole cascode booster on
+- the bias mirrors on the left, with a substrate tie at each end and one between
+  xbiasdiode and xbiastail, and the NMOS cascodes with the whole cascode booster on
   the right. The booster's PMOS have a small well of their own in this NMOS row;
 - the recycling mirrors either side of the input pair, which is in its own well on the
   tail;
@@ -71,6 +74,32 @@ nBuLay is drawn on across the generated edge, within the tap's width (under P+ a
 makes Magic extract a pnpMPA). One pSD is drawn over each run of PMOS between taps, so
 that no slot under 0.31 um is left between neighbours (pSD.b).
 
+Three more of the kit's rules set the array's spacing and the bias row's taps. The kit's
+deck, as ``signoff run`` runs it, does not flag a layout that breaks them in the ways
+below, so the script draws them from the rules' values:
+
+- M5.e and M5.f. Beside a Metal5 line wider than 0.39 um over a parallel run of more than
+  1 um the space is at least 0.24 um, and beside a line wider than 10 um over a run of
+  more than 10 um at least 0.6 um. Each unit's bottom plate is 22.12 um of Metal5 (the
+  PCell's 0.6 um beyond the MIM on each side), and the plates, their tabs, the plate buses
+  and the trunk are one polygon, so the spaces between them are notches. The deck takes
+  these two rules as a separation between the metal and its own wide part, which passes
+  a notch inside one polygon. Units in a row are 1.8 um apart, which leaves 0.6 um
+  between their plates, and the rows are pitched so that 0.6 um is left between a row's
+  plates and the plate bus of the row above. The trunk is 0.7 um from the plates either
+  side of it.
+- LU.b. Every part of an N+ active outside NWell is within 20 um of a substrate tie. The
+  deck flags only an active that no tap's 20 um reaches at all, so a long row can pass
+  with its middle out of reach. The row of bias mirrors is 48 um long, and its tie in the
+  middle leaves every part of it within 14 um of a tie.
+
+No check in CI measures these three rules as they are written here. They were measured
+on the GDS of the script as it is now by a KLayout script run by hand, outside the
+project. It took the spaces and notches of Metal1 to Metal5 under the .e and .f rules'
+widths and runs, and the N+ active left outside every tie's 20 um (sized as a diamond,
+which reaches no further than the circle). It found no violation on any of the five
+metals and no N+ active out of reach, on this block or on the sampler.
+
 Ports
 -----
 
@@ -101,10 +130,11 @@ Checks and figures
 and ``make layout-plots`` redraws the picture above with ``tools/layout_png.py``.
 
 ``signoff run signoff/integrator.toml`` finds no DRC violation in the kit's decks (no
-antenna or density rules), an LVS match, and ends in SIGNOFF OPEN. Its one row,
-stability, is met at 61.1 deg worst (slow) on the extracted integrator and sampler, but
-the loop bench also holds the pixels, the trim DAC and the comparator, which have no
-layout yet. The row therefore stands in the pending list.
+antenna or density rules; M5.e, M5.f and LU.b are measured apart, as above), an LVS
+match, and ends in SIGNOFF OPEN. Its one row, stability, is met at 62.7 deg worst (slow)
+on the extracted integrator and sampler (``signoff sim signoff/integrator.toml loop
+--corner slow`` on the layout as it is now), but the loop bench also holds the pixels, the
+trim DAC and the comparator, which have no layout yet. The row therefore stands in the pending list.
 
 Each extracted figure below was made by one ``signoff sim signoff/cedmaccolumn.toml BENCH
 --corner NAME`` run, with the integrator and the sampler extracted (capacitance only) and
@@ -160,9 +190,9 @@ that is the sampler's layout. Most of the integrator's share is its booster, who
 nodes also bring the booster's own unity-gain frequency down from 95 to 114 MHz to 65 to
 77 MHz. That is still 1.8 times the main loop's crossing or more.
 
-The gain error comes from the 80 fF that Magic reports between COL and plate, in parallel
-with Cf's 10.56 pF. Most of it is the fringe of the units' top plates to their bottom
-plates. The kit's cap_cmim model has a perimeter term of its own, and we have not
+The gain error comes from the capacitance of about 80 fF that Magic reports between COL
+and plate, in parallel with Cf's 10.56 pF. Most of it is the fringe of the units' top
+plates to their bottom plates. The kit's cap_cmim model has a perimeter term of its own, and we have not
 checked how much of the two overlaps.
 
 The booster's tail was then doubled to 2 uA (4u/2u in four fingers), in the netlist and
@@ -176,8 +206,9 @@ the layout before this change.
 Wiring capacitance
 ------------------
 
-signoff reports 564.9 fF of wiring capacitance in the whole block (figure
-integrator.wiring_fF). Summed over every coupling that Magic gives each net:
+signoff reports 568.4 fF of wiring capacitance in the whole block (figure
+integrator.wiring_fF, ``signoff run signoff/integrator.toml --only pex`` on the layout as
+it is now). Summed over every coupling that Magic gives each net in that extraction:
 
 .. list-table::
    :header-rows: 1
@@ -186,10 +217,10 @@ integrator.wiring_fF). Summed over every coupling that Magic gives each net:
      - Wiring (fF)
      - Schematic estimate (fF)
    * - COL
-     - 129.2, of which 80.0 to plate, 31.4 to VSS, 8.1 to VCOLP, 3.8 to VINT
+     - 128.9, of which 78.5 to plate, 32.5 to VSS, 8.1 to VCOLP, 3.8 to VINT
      - 15
    * - plate
-     - 224.8, of which 86.6 to VSS and 35.7 to VINT
+     - 224.5, of which 87.7 to VSS and 35.7 to VINT
      - 60
    * - VINT
      - 63.5
@@ -201,13 +232,13 @@ integrator.wiring_fF). Summed over every coupling that Magic gives each net:
      - 7.6
      -
    * - boost, boost_load, boost_tail
-     - 4.4, 4.8, 2.2
+     - 4.4, 4.8, 2.9
      -
    * - flip_slow_n, flip_late_n, flip_late
      - 2.9, 2.9, 4.5
      -
    * - connect_n, connect, park, short
-     - 19.5, 18.6, 16.5, 16.0
+     - 19.5, 18.6, 16.5, 16.1
      -
 
 COL couples 0.27 fF to PRE, 0.10 fF to RST and 0.37 fF to short, and nothing to FLIP.

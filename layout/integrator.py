@@ -130,6 +130,8 @@ ROW_BIAS = [
     tap("ptap1", "VSS", "down"),
     mos("xbiascasp", "nmos", "0.5u", "8u", 1, "vbpc", "IBIAS", "VSS", "VSS", **BIAS_N),
     mos("xbiasdiode", "nmos", "1u", "8u", 2, "IBIAS", "IBIAS", "VSS", "VSS", **BIAS_N),
+    # LU.b: every part of an N+ active within 20 um of a substrate tie; the row is 45 um long
+    tap("ptap1", "VSS", "down"),
     mos("xbiastail", "nmos", "0.5u", "8u", 1, "vbp", "IBIAS", "VSS", "VSS", **BIAS_N),
     mos("xcasnset", "nmos", "0.3u", "6.5u", 1, "fold_ref", "vbnc", "VSS", "VSS", **BIAS_N),
     tap("ptap1", "VSS", "down"),
@@ -497,10 +499,18 @@ for index, net in enumerate(["short", "park", "connect", "connect_n"]):
 # Cf: a 4 x 4 array whose units are all wired alike. Each unit's top plate (COL) drops on a
 # TopMetal1 tab to the bus below its row, and its bottom plate (plate) on a Metal5 tab to
 # the bus under that. One trunk of each between the middle columns joins the rows.
+# The PCell's Metal5 bottom plate is 0.6 um wider than the MIM on each side, 22.12 um in
+# all. The plates, tabs and buses are one polygon, so the spaces between them are notches,
+# and a space beside a plate wider than 10 um over a run of more than 10 um is at least
+# 0.6 um (M5.f): between two units of a row, and from a row's plates to the plate bus of
+# the row above.
 UNIT = 20.92
-UNIT_GAP = 1.41
-MIDDLE_GAP = 4.6
-ROW_PITCH = UNIT + 6.41
+PLATE_BEYOND = 0.6      # bottom plate beyond the MIM, each side (the PCell's)
+WIDE_SPACE = 0.6        # M5.f, beside a plate
+UNIT_GAP = 2 * PLATE_BEYOND + WIDE_SPACE
+MIDDLE_GAP = 4.6        # the trunks' 2 um between two plates, 0.7 um from each
+PLATE_BUS = 5.6         # bottom of a row's plate bus below its MIM
+ROW_PITCH = UNIT + PLATE_BEYOND + WIDE_SPACE + PLATE_BUS
 columns = [ARRAY_X, ARRAY_X + UNIT + UNIT_GAP]
 columns += [columns[1] + UNIT + MIDDLE_GAP, columns[1] + 2 * UNIT + MIDDLE_GAP + UNIT_GAP]
 x_middle = columns[1] + UNIT + MIDDLE_GAP / 2
@@ -512,12 +522,12 @@ for row in range(4):
     for x_unit in columns:
         place(top, "cmim", {"w": "20.92u", "l": "20.92u"}, x_unit, y_unit)
         rect(top, "TopMetal1", x_unit + 6.46, y_unit - 1.5, x_unit + 8.46, y_unit + 1.0)
-        rect(top, "Metal5", x_unit + 12.46, y_unit - 5.6, x_unit + 14.46, y_unit - 0.6)
+        rect(top, "Metal5", x_unit + 12.46, y_unit - PLATE_BUS, x_unit + 14.46, y_unit - 0.6)
     rect(top, "TopMetal1", columns[0] + 6.46, y_unit - 3.32, columns[3] + 8.46, y_unit - 1.32)
-    rect(top, "Metal5", columns[0] + 12.46, y_unit - 5.6, columns[3] + 14.46, y_unit - 3.6)
+    rect(top, "Metal5", columns[0] + 12.46, y_unit - PLATE_BUS, columns[3] + 14.46, y_unit - 3.6)
 y_last = y_array + 3 * ROW_PITCH
 rect(top, "TopMetal1", x_middle - 0.9, y_array - 3.32, x_middle + 0.9, y_last - 1.32)
-rect(top, "Metal5", x_middle - 1.0, y_array - 5.6, x_middle + 1.0, y_last - 3.6)
+rect(top, "Metal5", x_middle - 1.0, y_array - PLATE_BUS, x_middle + 1.0, y_last - 3.6)
 
 
 def drop(x, y, upper):

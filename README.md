@@ -96,12 +96,16 @@ signoff/pending holds three rows.
   80 uA. The clock pins of its 44 registers and the clock tree take most of it. No fix has
   been tried yet (doc/failures/logic-supply-current.rst).
 
-Both drawn blocks pass the kit's DRC with zero errors and match in LVS (signoff/integrator.toml,
-signoff/sampler.toml, same run):
+Both drawn blocks pass the kit's DRC deck with zero errors and match in LVS
+(signoff/integrator.toml, signoff/sampler.toml, same run). That deck, as signoff runs it,
+does not flag a notch beside a wide Metal5 plate (rules M5.e and M5.f) or an N+ active that
+is only in part out of a substrate tie's reach (LU.b). The integrator is drawn to these
+rules, and they were measured apart, by a script run by hand and not in CI
+(doc/layout-integrator.rst):
 
 | block | area (signoff's figure) | matching |
 |---|---|---|
-| integrator | 16118 um² (96.6 x 166.9 um) | Cf as 16 cap_cmim units in a 4 x 4 array, input pair in a common centroid |
+| integrator | 16231 um² (96.6 x 168.0 um) | Cf as 16 cap_cmim units in a 4 x 4 array, input pair in a common centroid |
 | sampler | 4458 um² (64.3 x 69.4 um) | signal and reference halves as mirror images, CH and the reference capacitor side by side |
 
 ![sampler layout](doc/plots/sampler_layout.png) ![integrator layout](doc/plots/integrator_layout.png)
