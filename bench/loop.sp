@@ -68,6 +68,12 @@ iref_inj 0 xdut.fold_ref dc 0 ac 0
 * 100 iterations before gmin stepping takes over, and the stepping fails.
 .option itl1=400
 
+* KLU in place of the default sparse solver. In the small-step transient the 1 GH inductor
+* puts L/dt of about 1e20 in the matrix, and with the sparse solver's pivoting the step at
+* the top of the swing crawled at tt and stopped on 'timestep too small' at fast. KLU gives
+* the same loop figures (doc/simulator-settings.rst); this deck runs no .noise.
+.option klu
+
 .control
 set num_threads=1
 save v(col) v(vint) v(vddd) v(xdut.fold_ref) v(xdut.fold_right)

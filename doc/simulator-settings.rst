@@ -120,3 +120,45 @@ with xtrtol=7 both ended at the codes of the CI run (34 and 35, residuals 0.199 
 %FS), so the two lower codes came from the looser time step and not from seeds that sit on
 a threshold. At reltol=1e-4, xtrtol=7 took 136 s against 196 s with trtol=1, the time
 that reltol=1e-3 with trtol=1 takes already, so it buys nothing there either.
+
+The loop bench's solver
+-----------------------
+
+The loop bench (bench/loop.sp) sets ``.option klu``. Its DC path from VINT back to COL is
+a 1 GH inductor, which in the small-step transient puts L/dt of about 1e20 into the matrix.
+With the default sparse solver, and the integrator as ``layout/integrator.py`` draws it
+now, that transient took over 400 s at tt at VINT = 0.80 V and stopped on 'timestep too
+small' at fast at 0.85 V (runs of the deck outside signoff, with the levels that the AC
+cases chose). With KLU each whole run of the deck, nine AC cases and the transient, took
+35 to 52 s.
+
+The same deck was run with both solvers on the extraction of the integrator at commit
+8ad70ba, where the sparse solver finishes at every corner. Sparse figures are the CI run
+of commit 2106e98 (phase margin) and runs of the deck outside signoff (step):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, sparse / KLU
+     - slow, sparse / KLU
+     - fast, sparse / KLU
+   * - pm_min_deg (row stability)
+     - 66.65 / 66.65
+     - 62.61 / 62.62
+     - 74.22 / 74.22
+   * - step_mv
+     - 2.0219 / 2.0219
+     - 2.0104 / 2.0104
+     - 1.9914 / 2.0266
+   * - step_overshoot_pct
+     - 1.296 / 1.296
+     - 4.810 / 4.790
+     - 0 / 0
+
+The row's figure moves by at most 0.01 deg. The step at fast is the one that the sparse
+solver got wrong. In the integrate phase VINT follows VCOL's 2 mV step with a gain of
+1 + C(COL)/Cf, less about 1/A, which is above one (1.011 at tt and 1.005 at slow in the
+runs above), so the sparse run's 1.9914 mV cannot be right. KLU gives 2.0266 mV on this
+extraction and 2.0268 mV on the present one. No other deck changes solver; the noise bench
+must not, because KLU gives wrong .noise results.

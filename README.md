@@ -227,7 +227,9 @@ charge runs (1.6 minutes). The cal bench is more than half of the total: its 43 
 14.45 us each simulate the extracted integrator, which Magic writes as 215 transistors,
 one a finger, against 65 in the schematic. KLU in place of the default sparse solver saved 3 to 6 % of
 a cal run at slow, with the same figures to six digits in that one run, and is not in use
-because a change of solver must first be compared on every row. `set xtrtol=7` moved the
+there because a change of solver must first be compared on every row. The loop bench uses
+KLU, compared on its row at every corner, because its 1 GH inductor stalls the sparse
+solver's transient (doc/simulator-settings.rst). `set xtrtol=7` moved the
 drops and codes (doc/simulator-settings.rst). The aim of 150 minutes is not met. The
 watcher misses processes shorter than 2 s, such as Magic's extraction and Netgen's LVS.
 
