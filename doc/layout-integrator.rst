@@ -132,9 +132,8 @@ and ``make layout-plots`` redraws the picture above with ``tools/layout_png.py``
 ``signoff run signoff/integrator.toml`` finds no DRC violation in the kit's decks (no
 antenna or density rules; M5.e, M5.f and LU.b are measured apart, as above), an LVS
 match, and ends in SIGNOFF OPEN. Its one row, stability, is met at 62.7 deg worst (slow)
-on the extracted integrator and sampler (``signoff sim signoff/integrator.toml loop
---corner slow`` on the layout as it is now), but the loop bench also holds the pixels, the
-trim DAC and the comparator, which have no layout yet. The row therefore stands in the pending list.
+on the extracted integrator and sampler (CI run of commit 5bee859), but the loop bench also
+holds the pixels, the trim DAC and the comparator, which have no layout yet. The row therefore stands in the pending list.
 
 Each extracted figure below was made by one ``signoff sim signoff/cedmaccolumn.toml BENCH
 --corner NAME`` run, with the integrator and the sampler extracted (capacitance only) and
@@ -207,8 +206,9 @@ Wiring capacitance
 ------------------
 
 signoff reports 568.4 fF of wiring capacitance in the whole block (figure
-integrator.wiring_fF, ``signoff run signoff/integrator.toml --only pex`` on the layout as
-it is now). Summed over every coupling that Magic gives each net in that extraction:
+integrator.wiring_fF, ``signoff run signoff/integrator.toml --only pex`` on commit 5a4c384,
+whose layout script the CI run of 5bee859 also draws). Summed over every coupling that
+Magic gives each net in that extraction:
 
 .. list-table::
    :header-rows: 1

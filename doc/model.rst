@@ -160,10 +160,10 @@ commit 044fead, run once in ngspice with the same corner header and netlists.
      - -3.32
 
 The step 20 ns after the release did not move. The model bench of the CI run of commit
-2106e98 on a clean clone, with the release at cycle 2, the model's back-to-back term
+5bee859 on a clean clone, with the release at cycle 2, the model's back-to-back term
 applied two cycles after an integration, and the drops from the shared include, gave the
 reads below (integrator and sampler extracted, the rest schematic; the model in Icarus).
-Its fitted PIXEL_RELEASE_BACK was +0.17, +0.14 and +0.08 mV at tt, slow and fast.
+Its fitted PIXEL_RELEASE_BACK was +0.17, +0.14 and +0.07 mV at tt, slow and fast.
 
 .. list-table:: Model against transistors with the release at cycle 2, %FS
    :header-rows: 1
@@ -176,31 +176,32 @@ Its fitted PIXEL_RELEASE_BACK was +0.17, +0.14 and +0.08 mV at tt, slow and fast
      - agree_pct
      - trim codes (transistors, model)
    * - tt
-     - 34.75, 34.83
-     - 35.02, 35.06
-     - 48.70, 48.88
-     - 21.33, 21.36
+     - 34.76, 34.84
+     - 35.02, 35.07
+     - 48.71, 48.89
+     - 21.34, 21.36
      - 0.18
      - 28, 28
    * - slow
-     - 29.08, 29.68
+     - 29.08, 29.69
      - 28.30, 28.87
      - 41.26, 41.98
      - 17.95, 18.34
      - 0.72
      - 31, 31
    * - fast
-     - 39.99, 40.02
-     - 42.25, 42.24
-     - 56.28, 56.41
-     - 23.71, 23.68
+     - 40.00, 40.03
+     - 42.26, 42.25
+     - 56.29, 56.42
+     - 23.72, 23.69
      - 0.13
      - 26, 26
 
 The reads are up to 1.5 %FS higher than in the first table. Between the two runs the
 transistor column's release, its photocurrent window (0.5 us from a cycle after the
 release, where it was 0.7 us from 0.4 us after EXP) and the drop measure all changed, and
-no run separates them. The model follows the transistors either way. Its lead at slow
+no run separates them. The integrator's Cf array was redrawn after that, which moved each
+read by 0.01 %FS or less between the CI runs of 2106e98 and 5bee859. The model follows the transistors either way. Its lead at slow
 stays, for the reasons in the next section.
 
 Without the release terms (commit b876bcf) the model calibrated one or two codes above the

@@ -33,7 +33,7 @@ capacitance; the pixels, trim DAC and comparator are schematics with junction ar
 estimated wire loads. Every bench that holds the integrator or the sampler simulates their
 extracted netlists. signoff labels these rows "on the schematic", because it calls a run
 schematic while any cell of it is undrawn. The figures come from one run of `.ci/run` on a
-clean clone of commit 2106e98 with an empty HOME (`make test`, 1598 s of wall time on 8
+clean clone of commit 5bee859 with an empty HOME (`make test`, 1834 s of wall time on 8
 cores). It ended in SIGNOFF PASS for signoff/cedmaccolumn.toml and in SIGNOFF OPEN for the
 integrator's and sampler's configurations, whose one row each stands in signoff/pending
 until the blocks of their benches are drawn (below). The datasheet, doc/datasheet.md,
@@ -44,41 +44,36 @@ tables every row from that run's values.
 | column-sum error after calibration and one gain (sum_typ, sum) | at most 5 %FS | 0.85 | 0.49 | 1.43 | met |
 | fitted gain (printed) | | 84.7% | 74.7% | 94.1% | |
 | supply current, readout frame (trim_sar's own current left out, see Open) | at most 80 uA | 60.1 | | | met as simulated |
-| offset before trim, 40 seeds (printed) | | | 27.3 to 28.4 %FS | | |
+| offset before trim, 40 seeds (printed) | | | 27.3 to 28.6 %FS | | |
 | offset inside the trim range, 40 seeds | 38 of 40 | | 40 of 40 | | met |
-| residual offset within 2% FS, 40 seeds | 38 of 40 | | 40 of 40 (-0.57 to +1.13 %FS) | | met |
+| residual offset within 2% FS, 40 seeds | 38 of 40 | | 40 of 40 (-0.63 to +1.13 %FS) | | met |
 | residual offset within 1% FS (stretch) | 38 of 40 | | 39 of 40 | | met |
 | hold settling to 0.5% of a 0.5 V step | at most 40 ns | | 31.96 | | met |
 | hold droop over 2 us | at most 3 mV (stretch 1) | | | 0.918 | met; stands in for sampler:spec:droop |
 | largest Vgs, Vgd or Vds while boosting | at most 1.32 V | | | 1.289 | met |
 | largest gate-to-bulk while boosting (printed) | | | | 1.78 V | |
-| integrator loop phase margin, worse phase | at least 45 deg | 66.6 | 62.6 | 74.2 | met; stands in for integrator:spec:stability |
+| integrator loop phase margin, worse phase | at least 45 deg | 66.7 | 62.7 | 74.3 | met; stands in for integrator:spec:stability |
 | model against transistors, largest difference of the four reads | at most 2 %FS | 0.18 | 0.72 | 0.13 | met (model in Icarus against the transistor column) |
 | logic bench failures; unknown outputs after reset | 0; 0 | 0; 0 | | | met (Icarus) |
 | routing and antenna violations; setup slack at slow; hold slack at fast, 5% derate | 0; 0 ns; 0 ns | 0; 66.95 ns; 0.214 ns | | | met (routed trim_sar) |
 | calibration with four 6 uS weights ends in range (own row) | CAL_ERR low | code 43 | code 46 | code 40 | met |
-| achieved photodiode drops against the patterns', worst of sixteen (own row) | at most 2 % | 0.34 | 1.06 | 0.75 | met |
-| dark read after a pattern's read against its calibration's residual frame (own row) | at most 0.2 %FS | 0.064 | 0.033 | 0.039 | met |
+| achieved photodiode drops against the patterns', worst of sixteen (own row) | at most 2 % | 0.34 | 1.05 | 0.75 | met |
+| dark read after a pattern's read against its calibration's residual frame (own row) | at most 0.2 %FS | 0.065 | 0.033 | 0.039 | met |
 | residual offset, pattern 2 weights, nominal devices (own row, printed) | | -0.18 %FS | +0.32 %FS | -1.23 %FS | |
 | pixel linearity, four pixels at the worst point (own row) | at most 2.5 %FS | 1.46 | 1.95 | 1.21 | met |
 | power-up: code of a CAL 2 us after the supplies against a second CAL on the settled column (own row) | within 1 LSB | | 0 | 0 | met |
 | trim DAC's worst DNL, nominal devices, from the fit (own row) | at most 0.25 LSB | 0.0005 | 0.0014 | 0.0013 | met |
-| fitted Cf against sixteen cap_cmim units (own row) | 0 to 1.5% | 0.80 | 0.73 | 0.89 | met |
+| fitted Cf against sixteen cap_cmim units (own row) | 0 to 1.5% | 0.78 | 0.71 | 0.87 | met |
 
 The own rows are the project's, not the specification's. The model, logic and flow rows are
 judged at tt only in name: the model bench runs at every corner, the logic runs in Icarus at
 no corner, and the flow judges its own slow and fast Liberty corners.
 
-Against the previous CI run (commit 2c4c74f), three changes moved the column's figures. The
-column bench takes each photodiode drop over the integration window instead of at the FLIP
-edge, and sets each photocurrent from the PD node's capacitance measured at the corner, so
-the patterns are now driven to within 1.06 % of their products instead of 88 to 90 %
-(doc/failures/column-drops.rst). trim_sar releases PRST at the start of cycle 2 instead of
-cycle 1, which took the read's shift against its calibration at slow from -0.44 to -0.50
-%FS to +0.02 to +0.03 (doc/failures/pixel-release-coupling.rst). The column-sum error fell
-from 1.18 / 1.08 / 1.57 %FS to 0.85 / 0.49 / 1.43 (tt, slow, fast). The 40 seeds' residual
-moved from -0.69 to +1.03 %FS to -0.57 to +1.13, with the same counts in and out of each
-limit.
+The column bench takes each photodiode drop over the integration window and sets each
+photocurrent from the PD node's capacitance measured at the corner, so the patterns are
+driven to within 1.05 % of their products (doc/failures/column-drops.rst). trim_sar
+releases PRST at the start of cycle 2, which keeps the read's shift against its calibration
+within 0.07 %FS (doc/failures/pixel-release-coupling.rst).
 
 ### Open
 
@@ -154,7 +149,7 @@ offsets, with a comparison at a few points against the transistors.
 | hold_plate_open | tests/faults/hold_plate_open.patch | the TopMetal1 strip from each switch up to its capacitor's top plate left out of the sampler's layout script (`build = "make gds"`) | LVS of the sampler |
 
 All four were caught in the run above (faults check of signoff/cedmaccolumn.toml, 3 of 3,
-163 s; of signoff/sampler.toml, 1 of 1).
+196 s; of signoff/sampler.toml, 1 of 1).
 
 ### Benches that no row uses
 
@@ -195,35 +190,37 @@ every figure and what that costs.
 
 ### CPU time
 
-The CI run above took 1598 s of wall time on 8 cores: 1349 s for the spec check of the models
-configuration, 163 s for its faults check, and the rest for the unit tests, the build and
-the two drawn blocks' configurations. `/usr/bin/time` gave 182 minutes of user CPU time for
-the whole of `.ci/run` (200 in the run of 2c4c74f), against an aim of 150. CI starts
+The CI run above took 1834 s of wall time on 8 cores, over the aim of 30 minutes: 1537 s
+for the spec check of the models configuration, 196 s for its faults check, and the rest
+for the unit tests, the build and the two drawn blocks' configurations. `/usr/bin/time`
+gave 208 minutes of user CPU time for the whole of `.ci/run` (182 in the run of 2106e98),
+against an aim of 150. Benches that nothing in the change since 2106e98 touches ran slower
+too: the flow bench took 69.5 s of CPU against 54 s in the run of 2106e98, and in an
+earlier, stopped CI run of the same layout on this machine the same day the flow took 49 s,
+the cal bench 99.9 minutes and the model bench 14.9. So much of the rise is the machine's
+speed in this run, which this README does not measure further. CI starts
 `tools/cpu_watch.py` beside `make test`. It reads every simulator and layout process from
 /proc every 2 s, with its run folder and CPU time, and prints the table below, how many ran
-at once, and the load, to the CI log. In this run 8 ran at once for the first 21 minutes
-and never more, with a one-minute load average of 8.0 to 8.3. A command bench (column, model,
+at once, and the load, to the CI log. In this run 8 ran at once for the first 24 minutes
+and never more, with a one-minute load average of 8.0 to 8.2. A command bench (column, model,
 fit) runs its own ngspice runs one after the other, because signoff counts it as one run,
 and the flow bench gives OpenROAD one core for the same reason.
 
 | bench | runs in CI | CPU of one run | CPU in all |
 |---|---|---|---|
-| cal | 40 seeds at slow, and range_max_weights at 3 corners | 2.2 min | 95.6 min |
-| column | 3 corners, each 4 photodiode charge runs and 4 pattern runs, one after the other | 3.1 min a pattern, 0.1 min a charge run | 39.7 min |
-| model | 3 corners, each 6 block runs and the transistor column, then Icarus | 5.3 min a corner | 15.9 min |
-| powerup | 1 run of 32.3 us at slow and fast | 5.1 min | 10.3 min |
-| fit | 3 corners, each 6 block runs | 1.4 min a corner | 4.3 min |
-| loop | 3, and 3 more in the integrator's configuration | 0.7 min | 4.4 min |
-| settle, stress, droop, pixel | 1, 1, 2 (once in the sampler's configuration) and 3 | 1.2, 0.8, 0.25, 0.25 min | 3.2 min |
-| flow | 1 (OpenROAD on one core, OpenSTA at slow, fast and typical) | 0.9 min | 0.9 min |
+| cal | 40 seeds at slow, and range_max_weights at 3 corners | 2.5 min | 109.3 min |
+| column | 3 corners, each 4 photodiode charge runs and 4 pattern runs, one after the other | 3.4 min a pattern, 0.1 min a charge run | 42.5 min |
+| model | 3 corners, each 6 block runs and the transistor column, then Icarus | 6.3 min a corner | 19.0 min |
+| powerup | 1 run of 32.3 us at slow and fast | 5.4 and 6.5 min | 11.9 min |
+| fit | 3 corners, each 6 block runs | 1.7 min a corner | 5.2 min |
+| loop | 3, and 3 more in the integrator's configuration | 0.6 to 1.2 min | 5.5 min |
+| settle, stress, droop, pixel | 1, 1, 2 (once in the sampler's configuration) and 3 | 1.8, 1.2, 0.3, 0.25 min | 4.3 min |
+| flow | 1 (OpenROAD on one core, OpenSTA at slow, fast and typical) | 1.2 min | 1.2 min |
 | logic | 1 (Icarus) | 3 s | 3 s |
-| DRC, LVS, extraction | integrator and sampler | | 0.3 min |
-| faults | fit at 3 corners, pixel at 3 corners, logic once | | 4.6 min |
+| DRC, LVS, extraction | integrator and sampler | | 0.4 min |
+| faults | fit at 3 corners, pixel at 3 corners, logic once | | 5.6 min |
 
-That is 179 minutes in simulator and layout processes. Against the run of 2c4c74f, the
-power-up bench became one run with two CALs (16 to 10 minutes), the cal and column decks stop
-just after their last measure (2 to 3 % each), and the column bench gained its twelve short
-charge runs (1.6 minutes). The cal bench is more than half of the total: its 43 runs of
+That is 205 minutes in simulator and layout processes. The cal bench is more than half of the total: its 43 runs of
 14.45 us each simulate the extracted integrator, which Magic writes as 215 transistors,
 one a finger, against 65 in the schematic. KLU in place of the default sparse solver saved 3 to 6 % of
 a cal run at slow, with the same figures to six digits in that one run, and is not in use
