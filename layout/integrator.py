@@ -130,7 +130,7 @@ ROW_BIAS = [
     tap("ptap1", "VSS", "down"),
     mos("xbiascasp", "nmos", "0.5u", "8u", 1, "vbpc", "IBIAS", "VSS", "VSS", **BIAS_N),
     mos("xbiasdiode", "nmos", "1u", "8u", 2, "IBIAS", "IBIAS", "VSS", "VSS", **BIAS_N),
-    # LU.b: every part of an N+ active within 20 um of a substrate tie; the row is 45 um long
+    # LU.b: every part of an N+ active within 20 um of a substrate tie; the row is 48 um long
     tap("ptap1", "VSS", "down"),
     mos("xbiastail", "nmos", "0.5u", "8u", 1, "vbp", "IBIAS", "VSS", "VSS", **BIAS_N),
     mos("xcasnset", "nmos", "0.3u", "6.5u", 1, "fold_ref", "vbnc", "VSS", "VSS", **BIAS_N),
@@ -522,7 +522,7 @@ for row in range(4):
     for x_unit in columns:
         place(top, "cmim", {"w": "20.92u", "l": "20.92u"}, x_unit, y_unit)
         rect(top, "TopMetal1", x_unit + 6.46, y_unit - 1.5, x_unit + 8.46, y_unit + 1.0)
-        rect(top, "Metal5", x_unit + 12.46, y_unit - PLATE_BUS, x_unit + 14.46, y_unit - 0.6)
+        rect(top, "Metal5", x_unit + 12.46, y_unit - PLATE_BUS, x_unit + 14.46, y_unit - PLATE_BEYOND)
     rect(top, "TopMetal1", columns[0] + 6.46, y_unit - 3.32, columns[3] + 8.46, y_unit - 1.32)
     rect(top, "Metal5", columns[0] + 12.46, y_unit - PLATE_BUS, columns[3] + 14.46, y_unit - 3.6)
 y_last = y_array + 3 * ROW_PITCH
