@@ -133,7 +133,8 @@ and ``make layout-plots`` redraws the picture above with ``tools/layout_png.py``
 antenna or density rules; M5.e, M5.f and LU.b are measured apart, as above), an LVS
 match, and ends in SIGNOFF OPEN. Its one row, stability, is met at 62.7 deg worst (slow)
 on the extracted integrator and sampler (CI run of commit 5bee859), but the loop bench also
-holds the pixels, the trim DAC and the comparator, which have no layout yet. The row therefore stands in the pending list.
+holds the pixels, the trim DAC and the comparator, which have no layout yet. The row
+therefore stands in the pending list.
 
 Each extracted figure below was made by one ``signoff sim signoff/cedmaccolumn.toml BENCH
 --corner NAME`` run, with the integrator and the sampler extracted (capacitance only) and
@@ -191,8 +192,8 @@ nodes also bring the booster's own unity-gain frequency down from 95 to 114 MHz 
 
 The gain error comes from the capacitance of about 80 fF that Magic reports between COL
 and plate, in parallel with Cf's 10.56 pF. Most of it is the fringe of the units' top
-plates to their bottom plates. The kit's cap_cmim model has a perimeter term of its own, and we have not
-checked how much of the two overlaps.
+plates to their bottom plates. The kit's cap_cmim model has a perimeter term of its own,
+and we have not checked how much of the two overlaps.
 
 The booster's tail was then doubled to 2 uA (4u/2u in four fingers), in the netlist and
 the script together, because its output slews the cascode's gate through every large step.

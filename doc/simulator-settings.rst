@@ -133,8 +133,10 @@ cases chose). With KLU each whole run of the deck, nine AC cases and the transie
 35 to 52 s.
 
 The same deck was run with both solvers on the extraction of the integrator at commit
-8ad70ba, where the sparse solver finishes at every corner. Sparse figures are the CI run
-of commit 2106e98 (phase margin) and runs of the deck outside signoff (step):
+8ad70ba, where the sparse solver finishes at every corner. In every run the integrator and
+sampler are extracted and the pixels, trim DAC and comparator are schematics. Sparse
+figures are the CI run of commit 2106e98 (phase margin) and runs of the deck outside
+signoff (step):
 
 .. list-table::
    :header-rows: 1

@@ -194,11 +194,11 @@ The CI run above took 1834 s of wall time on 8 cores, over the aim of 30 minutes
 for the spec check of the models configuration, 196 s for its faults check, and the rest
 for the unit tests, the build and the two drawn blocks' configurations. `/usr/bin/time`
 gave 208 minutes of user CPU time for the whole of `.ci/run` (182 in the run of 2106e98),
-against an aim of 150. Benches that nothing in the change since 2106e98 touches ran slower
-too: the flow bench took 69.5 s of CPU against 54 s in the run of 2106e98, and in an
-earlier, stopped CI run of the same layout on this machine the same day the flow took 49 s,
-the cal bench 99.9 minutes and the model bench 14.9. So much of the rise is the machine's
-speed in this run, which this README does not measure further. CI starts
+against an aim of 150. The flow bench, which nothing since 2106e98 touches, took 69.5 s of
+CPU against 54 s in the run of 2106e98. An earlier CI run of the same layout on this machine
+the same day, stopped in the loop bench, gave 49 s for the flow, 99.9 minutes for the cal
+bench and 14.9 for the model bench. So much of the rise is the machine's speed in this run,
+which this README does not measure further. CI starts
 `tools/cpu_watch.py` beside `make test`. It reads every simulator and layout process from
 /proc every 2 s, with its run folder and CPU time, and prints the table below, how many ran
 at once, and the load, to the CI log. In this run 8 ran at once for the first 24 minutes
@@ -220,8 +220,8 @@ and the flow bench gives OpenROAD one core for the same reason.
 | DRC, LVS, extraction | integrator and sampler | | 0.4 min |
 | faults | fit at 3 corners, pixel at 3 corners, logic once | | 5.6 min |
 
-That is 205 minutes in simulator and layout processes. The cal bench is more than half of the total: its 43 runs of
-14.45 us each simulate the extracted integrator, which Magic writes as 215 transistors,
+That is 205 minutes in simulator and layout processes. The cal bench is more than half of
+the total: its 43 runs of 14.45 us each simulate the extracted integrator, which Magic writes as 215 transistors,
 one a finger, against 65 in the schematic. KLU in place of the default sparse solver saved 3 to 6 % of
 a cal run at slow, with the same figures to six digits in that one run, and is not in use
 there because a change of solver must first be compared on every row. The loop bench uses
