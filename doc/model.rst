@@ -201,8 +201,8 @@ The reads are up to 1.5 %FS higher than in the first table. Between the two runs
 transistor column's release, its photocurrent window (0.5 us from a cycle after the
 release, where it was 0.7 us from 0.4 us after EXP) and the drop measure all changed, and
 no run separates them. The integrator's Cf array was redrawn after that, which moved each
-read by 0.01 %FS or less between the CI runs of 2106e98 and 5bee859. The model follows the transistors either way. Its lead at slow
-stays, for the reasons in the next section.
+read by 0.01 %FS or less between the CI runs of 2106e98 and 5bee859. The model follows the
+transistors either way. Its lead at slow stays, for the reasons in the next section.
 
 Without the release terms (commit b876bcf) the model calibrated one or two codes above the
 column and agree_pct was 0.71, 2.36 and 0.86 %FS at tt, slow and fast
